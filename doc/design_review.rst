@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan of the macro was reviewed before any circuit was drawn, by working concrete cases through it by hand from the PDK's model files and published device tables. No simulation was run for the review itself. The table keeps each finding with its failing case, its severity, the fix that went into the design and the run that now covers it. A second reading of the plan added S1 and S2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A short, narrow nfet_01v8_lvt read device (0.42/0.15) has a threshold of about 0.76 V at ss_cold, against a stored 1 near 0.8 V. It sinks 1 to 3 uA, so RBL falls only about 0.1 V before the latch fires and the 1 reads as 0. A refresh then writes the 0 back.
+     - high
+     - MR is nfet_01v8_lvt W 3 um, L 0.5 um, sized from the ss_cold read-current table (20.2 uA at a 0.72 V gate, see ``design/tables/read_current_ss_cold.csv``). MS is 1 um wide.
+     - read_access and read_margin at every corner, refresh at every corner, the read-current table of ``design/characterise.py``
+   * - R2
+     - WBL follows the data and select registers, which the rising edge updates while the same edge closes WWL. A 0.1 ns overlap moves SN by about 0.2 V, so a write of 1s followed by a refresh of that row, or two writes of opposite words, loses the 1.
+     - high
+     - A latch in every write driver is open only while WEN is high. WREN rises two stages after WEN and falls with it. The register clock runs four stages behind CLK, so every write latch is closed before a register output moves.
+     - checkerboard at every corner; the workload bench writes 1s to row 0 and refreshes it in the next cycle, and writes opposite words to rows 6 and 7 back to back
+   * - R3
+     - WBL switching after PRE_B has released RBL and before RWL rises couples 1 to 7 fF onto a floating 40 fF RBL, a step of 45 to 290 mV.
+     - high
+     - The write latch of R2 holds WBL through every read phase.
+     - read_access prints ``wbl_move_mv``, the largest WBL movement between PRE_B rising and SAE; read_margin
+   * - R4
+     - An RDEN timed from the clock alone opens the previous row's RWL on a released RBL while the decoder still selects it. A stored 1 there discharges RBL at about 3 mV/ps at ff_hot.
+     - high
+     - RDEN comes from a replica decode path: a flop held reset through the low phase, a copy of a predecode gate, driver and row gate, then the enable gates. The enable gate itself is the guard.
+     - read_access reads a row of 0s straight after a row of 1s, with every address bit changing, at every corner
+   * - R5
+     - Sixteen latches firing together pull 30 to 70 fC from VREF, which has about 100 fF of its own. Through a bench source above about 250 ohm VREF sags more than a read 1's margin.
+     - high
+     - A cap_mim_m3_1 of 17 um by 17 um (about 0.6 pF) decouples VREF inside the macro. The latch is a double-tail latch with its input pair isolated from the regenerating nodes.
+     - checkerboard and read_access at every corner, both with VREF through 1 kOhm and all 16 latches on it
+   * - R6
+     - Q was the SR latch that every SAE writes, so a refresh in the cycle after a user read replaced Q with the refreshed row.
+     - medium
+     - A Q latch per bit is loaded only in user reads (QEN is gated by the user-read decode). DSA stays on the SR latch for the write-back.
+     - q_hold row on the workload bench (Q checked at the end of every refresh cycle against the last user read)
+   * - R7
+     - The offset row ran at tt only, while the input pair's overdrive is lowest at ss_cold.
+     - medium
+     - The sa_offset row holds at all five corners over 30 samples each.
+     - sa_offset at every corner
+   * - R8
+     - The CPU budget of CI left out the stretch runs, the offset runs, the model and the flow, and underestimated the whole-core runs.
+     - medium
+     - Holds run with a 20 ns step limit, only the needed nodes are saved, and the README keeps a table of CPU minutes from the logs of a whole run.
+     - the CPU table in the README
+   * - R9
+     - The kit's sf section is fast NMOS with slow PMOS and fs the reverse, against the comment in its library file, so the old sf_cold corner was not the slow-cell case.
+     - medium
+     - The corners are fs_cold (slow NMOS) and sf_hot (fast NMOS). Retention holds at ff_hot and sf_hot.
+     - the locked corners; retention at sf_hot
+   * - R10
+     - An SN landing in met3 beside each capacitor must keep 1.34 um from it, which grows the cell.
+     - low
+     - SN is the met3 bottom plate and the top plate goes to a VSS sheet in met4 (the MIM's top plate is the first terminal in the netlist).
+     - DRC of the drawn column, not built yet (pending)
+   * - R11
+     - The retention budget used 20 fF and the nominal write device.
+     - low
+     - The budget is restated at 0.25 nA for 10 us. The characterisation gives 4.5 pA at ff_hot and 8.7 pA at sf_hot for the write device at 1.3 V.
+     - retention at ff_hot and sf_hot over 30 samples
+   * - R12
+     - The write window is about 8 ns, not 10, and CS is largest at ss_cold.
+     - low
+     - The written 1 is checked after the real window with CS at the ss_cold corner's capacitance.
+     - read_access prints ``stored1_v`` (0.78 V at ss_cold, over the 0.72 V the read device is sized for)
+   * - S1
+     - Refresh ran only in the workload bench at tt, and every refreshed row there was either overwritten or never read again, so a refresh that wrote back the data register, inverted data, the previous DSA, or nothing at all still gave 512 correct bits.
+     - high
+     - The workload reads rows 0 to 3 straight after their refresh and before any rewrite. A refresh bench on two columns starts four rows at decayed levels (a 1 at 0.45 VDD, a 0 at 0.25 V) in mixed data, refreshes them at every corner, requires each node back within 30 mV of a fresh 1 or under 50 mV, and reads the words back with the data register holding a different word.
+     - refresh_restore row at every corner; the planted fault that wires the refresh path to the data register
+   * - S2
+     - The refresh sequencer and the transistor core are never simulated together, and the core states no setup or hold time. A sequencer output that moves 0.4 ns after the clock at ff_hot would reach registers whose clock runs about four stages behind CLK.
+     - high
+     - Not built yet. The sequencer must be simulated with the core in the whole-core benches, with its current counted, and its outputs constrained by the core's hold time, measured from CLK at the slow and fast corners.
+     - pending rows of the sequencer
