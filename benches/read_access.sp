@@ -34,6 +34,7 @@ xload15 q15 vdd 0 bench_load
 set num_threads=1
 save v(clk) v(xcore.sae) v(xcore.pre_b) v(vref) i(vsup) v(q0) v(xcore.xcol0.rbl) v(xcore.xcol0.wbl) v(xcore.xcol0.xcell5.sn) v(q1) v(xcore.xcol1.rbl) v(xcore.xcol1.wbl) v(xcore.xcol1.xcell5.sn) v(q2) v(xcore.xcol2.rbl) v(xcore.xcol2.wbl) v(xcore.xcol2.xcell5.sn) v(q3) v(xcore.xcol3.rbl) v(xcore.xcol3.wbl) v(xcore.xcol3.xcell5.sn) v(q4) v(xcore.xcol4.rbl) v(xcore.xcol4.wbl) v(xcore.xcol4.xcell5.sn) v(q5) v(xcore.xcol5.rbl) v(xcore.xcol5.wbl) v(xcore.xcol5.xcell5.sn) v(q6) v(xcore.xcol6.rbl) v(xcore.xcol6.wbl) v(xcore.xcol6.xcell5.sn) v(q7) v(xcore.xcol7.rbl) v(xcore.xcol7.wbl) v(xcore.xcol7.xcell5.sn) v(q8) v(xcore.xcol8.rbl) v(xcore.xcol8.wbl) v(xcore.xcol8.xcell5.sn) v(q9) v(xcore.xcol9.rbl) v(xcore.xcol9.wbl) v(xcore.xcol9.xcell5.sn) v(q10) v(xcore.xcol10.rbl) v(xcore.xcol10.wbl) v(xcore.xcol10.xcell5.sn) v(q11) v(xcore.xcol11.rbl) v(xcore.xcol11.wbl) v(xcore.xcol11.xcell5.sn) v(q12) v(xcore.xcol12.rbl) v(xcore.xcol12.wbl) v(xcore.xcol12.xcell5.sn) v(q13) v(xcore.xcol13.rbl) v(xcore.xcol13.wbl) v(xcore.xcol13.xcell5.sn) v(q14) v(xcore.xcol14.rbl) v(xcore.xcol14.wbl) v(xcore.xcol14.xcell5.sn) v(q15) v(xcore.xcol15.rbl) v(xcore.xcol15.wbl) v(xcore.xcol15.xcell5.sn)
 tran 0.1n $&tstop
+shell python3 $ROOT/benches/cpu_time.py
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(clk) v(xcore.sae) v(xcore.pre_b) v(vref) i(vsup) v(q0) v(xcore.xcol0.rbl) v(xcore.xcol0.wbl) v(xcore.xcol0.xcell5.sn) v(q1) v(xcore.xcol1.rbl) v(xcore.xcol1.wbl) v(xcore.xcol1.xcell5.sn) v(q2) v(xcore.xcol2.rbl) v(xcore.xcol2.wbl) v(xcore.xcol2.xcell5.sn) v(q3) v(xcore.xcol3.rbl) v(xcore.xcol3.wbl) v(xcore.xcol3.xcell5.sn) v(q4) v(xcore.xcol4.rbl) v(xcore.xcol4.wbl) v(xcore.xcol4.xcell5.sn) v(q5) v(xcore.xcol5.rbl) v(xcore.xcol5.wbl) v(xcore.xcol5.xcell5.sn) v(q6) v(xcore.xcol6.rbl) v(xcore.xcol6.wbl) v(xcore.xcol6.xcell5.sn) v(q7) v(xcore.xcol7.rbl) v(xcore.xcol7.wbl) v(xcore.xcol7.xcell5.sn) v(q8) v(xcore.xcol8.rbl) v(xcore.xcol8.wbl) v(xcore.xcol8.xcell5.sn) v(q9) v(xcore.xcol9.rbl) v(xcore.xcol9.wbl) v(xcore.xcol9.xcell5.sn) v(q10) v(xcore.xcol10.rbl) v(xcore.xcol10.wbl) v(xcore.xcol10.xcell5.sn) v(q11) v(xcore.xcol11.rbl) v(xcore.xcol11.wbl) v(xcore.xcol11.xcell5.sn) v(q12) v(xcore.xcol12.rbl) v(xcore.xcol12.wbl) v(xcore.xcol12.xcell5.sn) v(q13) v(xcore.xcol13.rbl) v(xcore.xcol13.wbl) v(xcore.xcol13.xcell5.sn) v(q14) v(xcore.xcol14.rbl) v(xcore.xcol14.wbl) v(xcore.xcol14.xcell5.sn) v(q15) v(xcore.xcol15.rbl) v(xcore.xcol15.wbl) v(xcore.xcol15.xcell5.sn)

@@ -27,6 +27,7 @@ xload1 q1 vdd 0 bench_load
 set num_threads=1
 save v(clk) v(xcore.sae) v(vref) v(q0) v(q1) v(xcore.xcol0.rbl) v(xcore.xcol1.rbl) v(xcore.xcol0.xcell0.sn) v(xcore.xcol1.xcell0.sn) v(xcore.xcol0.xcell1.sn) v(xcore.xcol1.xcell1.sn) v(xcore.xcol0.xcell2.sn) v(xcore.xcol1.xcell2.sn) v(xcore.xcol0.xcell3.sn) v(xcore.xcol1.xcell3.sn) v(xcore.xcol0.xcell8.sn) v(xcore.xcol1.xcell8.sn)
 tran 0.1n $&tstop
+shell python3 $ROOT/benches/cpu_time.py
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(clk) v(xcore.sae) v(vref) v(q0) v(q1) v(xcore.xcol0.rbl) v(xcore.xcol1.rbl) v(xcore.xcol0.xcell0.sn) v(xcore.xcol1.xcell0.sn) v(xcore.xcol0.xcell1.sn) v(xcore.xcol1.xcell1.sn) v(xcore.xcol0.xcell2.sn) v(xcore.xcol1.xcell2.sn) v(xcore.xcol0.xcell3.sn) v(xcore.xcol1.xcell3.sn) v(xcore.xcol0.xcell8.sn) v(xcore.xcol1.xcell8.sn)

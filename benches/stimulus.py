@@ -15,6 +15,9 @@ ALL_ONES = 0xFFFF
 REFRESH_EVERY = 15
 WORKLOAD_SEED = 20261224
 HOLD_NS = {"retention": 10000.0, "retention_40us": 40000.0}
+GRID_NS = 0.1
+GRID_BEFORE_NS = 0.5
+GRID_AFTER_NS = 4.0
 RETENTION_ROWS = 8
 RETENTION_WORD = 0b01
 
@@ -207,8 +210,30 @@ def include_text(bench):
     for name in names:
         lines.append(f"vin_{name} {name}_src 0 pwl({pwl(points[name])})")
         lines.append(f"rin_{name} {name}_src {name} {SOURCE_OHMS}")
+    if bench in HOLD_NS:
+        lines += step_grid(ops, edges)
     lines.append(f".csparam tstop={stop + 2.0:.3f}e-9")
     return "\n".join(lines) + "\n"
+
+
+def step_grid(ops, edges):
+    """A source with a corner every 0.1 ns through each read phase, which holds the solver's step there.
+
+    The hold runs with a coarse step limit, and a step of that size across the latch's regeneration
+    resolves the decision wrongly.
+    """
+    times = []
+    for op, edge in zip(ops, edges):
+        if op.kind in ("read", "refresh"):
+            start = edge - GRID_BEFORE_NS
+            times += [start + GRID_NS * n for n in range(int(round((GRID_BEFORE_NS + GRID_AFTER_NS) / GRID_NS)) + 1)]
+    points = [f"{t:.3f}n 0" for t in times]
+    lines = ["vgrid grid 0 pwl(0 0"]
+    for first in range(0, len(points), 40):
+        lines.append("+ " + " ".join(points[first:first + 40]))
+    lines[-1] += ")"
+    lines.append("rgrid grid 0 1meg")
+    return lines
 
 
 def clock_points(ops, edges, stop):

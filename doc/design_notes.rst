@@ -96,3 +96,8 @@ Known limits of this cut
 ------------------------
 
 The falling edge of WWL pushes SN down through MW's gate charge. At ff_hot a stored 0 settles at about -65 mV and a stored 1 loses a similar step, in the retention run at ff_hot. This is over the 30 mV coupling budget of the plan. It costs read margin only on a stored 1 and no row fails on it. A larger CS or a shorter write device would reduce it.
+
+Refresh sequencer
+-----------------
+
+The refresh sequencer is not built yet. It will sit between the user and the core on the same clock, mark every fifteenth cycle as a refresh cycle with REF set and A taken from a 4-bit row pointer, hold the user's request for that cycle with READY low, and step the pointer. Three rules bind it. Its gate netlist runs together with the transistor core in the whole-core benches at every corner, so that the logic that acts during the run is simulated, and its current is counted in the workload's supply current. Its outputs are constrained by the core's setup and hold times at CE, WE, REF, A and D, measured from CLK on the transistor core at the slow and fast corners. Because the core's registers are clocked four inverters behind CLK, the hold time is positive and must be met by every sequencer output at ff_hot.
