@@ -47,6 +47,7 @@ xql2 q_load q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 set num_threads=1
 save v(inp) v(inn) v(dsa)
 tran $&grid_c $&stop_c
+shell python3 $ROOT/benches/cpu_time.py
 linearize v(inp) v(inn) v(dsa)
 
 * the grid step divides the clock period, so every sample falls on a grid point
