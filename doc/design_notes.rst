@@ -97,6 +97,8 @@ Known limits of this cut
 
 The falling edge of WWL pushes SN down through MW's gate charge. At ff_hot a stored 0 settles at about -65 mV and a stored 1 loses a similar step, in the retention run at ff_hot. This is over the 30 mV coupling budget of the plan. It costs read margin only on a stored 1 and no row fails on it. A larger CS or a shorter write device would reduce it.
 
+When SAE fires on a read 0, RBL floats at VDD and dips by about 300 mV as the latch's first stage discharges through the input device's channel capacitance (``doc/plots/read_cycle.png``, tt). The dip comes after the decision has started and the latch resolves correctly at every corner, but it eats into a read 0 that the latch resolves slowly. Isolating the input pair from RBL, or keeping RBL precharged through a weak device during evaluation, would remove it.
+
 Refresh sequencer
 -----------------
 

@@ -17,8 +17,8 @@ def main():
     parser.add_argument("waves", help="waves.txt of a read_access run")
     parser.add_argument("--title", required=True, help="the run that made the waves")
     parser.add_argument("--out", default=str(pathlib.Path(__file__).parent / "read_cycle.png"))
-    parser.add_argument("--start-ns", type=float, default=48.0)
-    parser.add_argument("--stop-ns", type=float, default=92.0)
+    parser.add_argument("--start-ns", type=float, default=68.0)
+    parser.add_argument("--stop-ns", type=float, default=112.0)
     args = parser.parse_args()
 
     waves = measure.read_waves(args.waves)
