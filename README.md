@@ -28,9 +28,27 @@ This cut of the design is the analog core on transistors, as hand-written SPICE,
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), with the PDK's models, junction areas on every device and estimated wire loads in the leaf blocks. They were printed by the whole `signoff run signoff/edram.toml` described under "Sign-off run" below.
+Every figure below comes from the schematic (no block is drawn yet), with the PDK's models, junction areas on every device and estimated wire loads in the leaf blocks. The table is the `spec` table printed by the whole `signoff run signoff/edram.toml` (see "Sign-off" below), run from a clean clone under `.ci/run` on 2026-12-24, which ended in SIGNOFF OPEN: every row built is met on the schematic, and the six rows marked "not measured" belong to the real-number model and the refresh sequencer, which are not built yet and stand in `signoff/pending`. "Where" is the corner (and Monte Carlo sample) of the worst figure; "Least" and "Greatest" span every corner and sample run for the row.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| whole macro, seeded random words in 16 writes and 16 reads twice over, alternating at 50 MHz with refresh cycles, all 512 bits correct | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic |
+| whole macro, checkerboard then its inverse, writes and reads alternating at 50 MHz, all 512 bits correct | at least 512 | 512 | bits | tt | 512 | 512 | met on the schematic |
+| clock to latched data, worst of a 0 and a 1, column extracted once drawn | at most 6 | 4.4637 | ns | ss_cold | 2.2391 | 4.4637 | met on the schematic |
+| read bitline distance from the reference when the latch fires, worst of a 0 and a 1 | at least 100 | 180.69 | mV | ff_hot | 180.69 | 247.88 | met on the schematic |
+| input offset of the sense amplifier, untrimmed, extracted latch once drawn | at most 15 | 11.153 | mV | sf_hot, sigma of 30 samples | 9.6239 | 11.153 | met on the schematic |
+| both states read correctly after a 10 us hold with the write bitline at the opposite value and the wordlines idle | at most 0 | 0 | bits | ff_hot sample 1 | 0 | 0 | met on the schematic |
+| as retention, after a 40 us hold | at most 0 | 0 | bits | ff_hot sample 1 | 0 | 0 | met on the schematic (stretch) |
+| average supply current over the workload run, refresh running | at most 300 | 174.39 | uA | tt | 174.39 | 174.39 | met on the schematic |
+| read access of the real-number model against the transistors | at most 15 |  | % |  |  |  | not measured |
+| self-checking bench of the refresh sequencer around the macro model | at most 0 |  |  |  |  |  | not measured |
+| outputs that are unknown after reset | at most 0 |  |  |  |  |  | not measured |
+| routing violations after detailed route | at most 0 |  |  |  |  |  | not measured |
+| worst setup slack over the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack over the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| rows starting from decayed levels are refreshed back to written levels and read correctly before any rewrite | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| Q at the end of each refresh cycle still holds the last user read | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| a written 1 on the storage node after the write window, at least the gate voltage the read device is sized for | at least 0.72 | 0.7666 | V | fs_cold | 0.7666 | 1.2427 | met on the schematic |
 
 ## Quick start
 
@@ -94,7 +112,20 @@ Every bench drives its inputs through 500 ohm with 0.2 ns edges, CLK through 200
 
 ## CPU time
 
-CPU_TABLE
+Every deck records the CPU seconds of its own ngspice process with `benches/cpu_time.py` (`cpu_seconds.txt` in its run folder), and `python3 benches/cpu_table.py build/signoff/edram` sums them after a sign-off run. The table below was summed from the same CI run as the results, in which `signoff` ran its decks in parallel, at a load of about eight on the machine's eight cores.
+
+| bench | runs | CPU minutes |
+|---|---|---|
+| checkerboard | 5 | 59.8 |
+| read_access | 5 | 6.3 |
+| refresh | 5 | 2.3 |
+| retention | 60 | 46.3 |
+| retention_40us | 30 | 30.4 |
+| sa_offset | 150 | 9.8 |
+| workload | 1 | 12.8 |
+| total | 256 | 167.7 |
+
+A whole-core run (checkerboard at one corner, or the workload) took 11.7 to 12.8 CPU minutes, under 15 minutes. A retention sample took 37 to 54 CPU seconds (a 40 us sample 49 to 69 s) with the machine fully loaded, while the same ff_hot sample took 20 CPU seconds run alone; so under a full CI load some 10 us samples run past the 45 s aimed for. The hold itself is cheap (about 530 of a sample's 3400 time points, with the 20 ns step limit): most of a sample's time goes into its eight write and eight read cycles.
 
 ## Documents
 
