@@ -10,7 +10,7 @@ def bench_minutes(spec):
     for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
         runs = sorted(path for path in bench.iterdir() if path.is_dir())
         if not runs:
-            continue
+            raise ValueError(f"{bench} holds no run, so the bench's cpu time is unknown")
         seconds = []
         for run in runs:
             record = run / "cpu_seconds.txt"

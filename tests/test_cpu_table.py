@@ -50,3 +50,10 @@ def test_empty_run_fails():
     spec.mkdir(parents=True)
     with pytest.raises(ValueError):
         cpu_table.bench_minutes(spec)
+
+
+def test_bench_without_runs_fails():
+    spec = make_run("cpu_table_no_runs", {"refresh": {"tt": 20.0}})
+    (spec / "retention").mkdir()
+    with pytest.raises(ValueError):
+        cpu_table.bench_minutes(spec)
