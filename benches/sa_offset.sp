@@ -5,7 +5,7 @@ sense amplifier input offset from a slow differential ramp in both directions
 .param first=1n
 .param warmup=2
 .param steps=100
-.param span=0.05
+.param span=0.1
 .param grid=50p
 .param ramp_start={first+warmup*period}
 .param ramp_turn={ramp_start+steps*period}

@@ -421,51 +421,61 @@ def draw_sense_amp(lib):
     b = Block(cell)
     vss_x, vdd_x = sum(TRACKS["vss"]) / 2, sum(TRACKS["vdd"]) / 2
     rbl_x = sum(TRACKS["rbl"]) / 2
-    inn_x = 2 * MID - rbl_x
     fp_x, fn_x = 0.9, 3.7
 
-    # input pair, D A B B A D, with the tail in the middle of each half
-    pair_top, pair_w = -0.58, 1.5
-    pair_x = MID - (7 * SD + 6 * 0.3) / 2
-    strips, gates = b.row(pair_x, pair_top, [(pair_w, 0.3)] * 6, top=True)
+    # input pair, B A A B on one diffusion with the tail in the middle of each half, and a
+    # dummy poly on field at each end so the outer gates see poly on both sides. fn takes
+    # the two end strips, whose extra junction and longer met1 offset the longer met2 run
+    # of fp beside the vss and wbl tracks; no dummy diffusion, which would load one side
+    pair_top, pair_w, pair_l = -0.58, 1.5, 0.3
+    mid_strip = SD  # fp's shared middle strip
+    pair_x = MID - (4 * SD + mid_strip + 4 * pair_l) / 2
+    strips, gates = b.row(pair_x, pair_top, [(pair_w, pair_l)] * 4, top=True,
+                          widths=[SD, SD, mid_strip, SD, SD])
     pair_bottom = pair_top - pair_w
-    gate_x = [(g[0] + g[1]) / 2 for g in gates]
+    # inp on the inner gates from the top, inn on the outer gates from below, both on the
+    # read bitline's x; the outer bar stands clear of the inner gates' endcaps
     b_y = -0.30
-    b.bar(gates[2:4], pair_top, b_y)
-    b.pad(inn_x + 0.05, b_y, metal=True)
+    b.bar(gates[1:3], pair_top, b_y)
+    b.pad(rbl_x - 0.05, b_y, metal=True)
+    b.via(rbl_x, b_y)
     a_y = pair_bottom - ENDCAP - 0.21 - 0.165
-    b.bar([gates[1], gates[4]], pair_bottom, a_y)
+    b.bar([gates[0], gates[3]], pair_bottom, a_y)
     b.pad(rbl_x - 0.05, a_y, metal=True)
     b.via(rbl_x, a_y)
-    b.via(inn_x, b_y)
-    inn_y = b_y + a_y
-    b.vline("met2", inn_x, inn_y - 0.185, b_y + 0.16, 0.2)
-    b.via2(inn_x, inn_y)
+    # inn's met2 runs as far below its pad as inp's runs above its own
+    inn_y = a_y + b_y
+    b.vline("met2", rbl_x, inn_y - 0.185, a_y + 0.13, 0.2)
+    b.via2(rbl_x, inn_y)
     b.hline("met3", 0, COLUMN_WIDTH, inn_y, 0.3)
     label(cell, "met3", "inn", 0.3, inn_y)
 
-    # pair wiring: fp on the outer strips, fn in the middle, tail between
-    tail_row, fn_row, fp_row = (pair_bottom + offset for offset in (0.56, 0.94, 1.33))
-    for k in (1, 5):
-        b.mcon(strips[k], fp_row)
-    b.hline("met1", fp_x, strips[5], fp_row)
-    b.via(fp_x, fp_row)
-    b.mcon(strips[3], fn_row)
-    b.hline("met1", strips[3], fn_x, fn_row)
+    # pair wiring: fn on the end strips, fp in the middle, tail between
+    tail_row, fp_row, fn_row = (pair_bottom + offset for offset in (0.56, 0.94, 1.33))
+    for k in (0, 4):
+        b.mcon(strips[k], fn_row)
+    b.hline("met1", strips[0], fn_x, fn_row)
     b.via(fn_x, fn_row)
-    for k in (2, 4):
+    b.mcon(strips[2], fp_row)
+    b.hline("met1", fp_x, strips[2], fp_row)
+    b.via(fp_x, fp_row)
+    for k in (1, 3):
         b.mcon(strips[k], tail_row)
-    b.hline("met1", strips[2], strips[4], tail_row)
-    for left, right in ((0, 1), (5, 6)):
-        b.box("li", strips[left] - 0.085, pair_top - 0.2, strips[right] + 0.085, pair_top + 0.03)
+    b.hline("met1", strips[1], strips[3], tail_row)
 
-    # end dummies with gate, source and drain all on fp, the only tie that lvs drops as shorted
+    # dummy poly 0.075 off the diffusion, the rule's least, tied to the rail beside it
     dummy_y = pair_bottom - 0.28
-    for k, strip in ((0, 0), (5, 6)):
-        b.box("poly", gates[k][0], dummy_y, gates[k][1], pair_bottom)
-        b.pad(gate_x[k], dummy_y, flat=True)
-        b.vline("li", strips[strip], dummy_y - 0.085, pair_bottom + 0.2, 0.17)
-        b.hline("li", strips[strip], gate_x[k], dummy_y, 0.17)
+    dummy_gap = 0.075
+    for edge, side, rail_x in ((pair_x, -1, vss_x), (pair_x + 4 * SD + mid_strip + 4 * pair_l, 1, vdd_x)):
+        near = edge + side * dummy_gap
+        far = near + side * pair_l
+        b.box("poly", near, pair_top + ENDCAP, far, dummy_y)
+        centre = (near + far) / 2
+        b.pad(centre, dummy_y, flat=True)
+        b.hline("li", centre, rail_x, dummy_y, 0.17)
+        b.rect("li", rail_x, dummy_y, 0.33, 0.17)
+        b.mcon(rail_x, dummy_y)
+        b.via(rail_x, dummy_y)
 
     # tail and latch clock nmos under the first two reset columns
     reset_x = MID - (5 * SD + 4 * 0.15) / 2
@@ -474,8 +484,8 @@ def draw_sense_amp(lib):
     nb_strips, nb_gates = b.row(saeb_x - (2.5 * SD + 0.08 + 0.3), nb_bottom, [(0.7, 0.15), (1.0, 0.15)])
     # tail jogs over the vss strip of the clock nmos, clear of its li
     tail_y = nb_bottom + 1.26
-    b.vline("li", strips[2], tail_y - 0.085, pair_bottom + 0.2, 0.17)
-    b.hline("li", nb_strips[0], strips[2], tail_y, 0.17)
+    b.vline("li", strips[1], tail_y - 0.085, pair_bottom + 0.2, 0.17)
+    b.hline("li", nb_strips[0], strips[1], tail_y, 0.17)
     b.vline("li", nb_strips[0], nb_bottom + 0.5, tail_y + 0.085, 0.17)
     nb_vss_y = nb_bottom + 0.35
     b.mcon(nb_strips[1], nb_vss_y)
@@ -764,7 +774,7 @@ def draw_sense_amp(lib):
     bottom = qen_y - 0.275
     height = -bottom
     b.box("met2", TRACKS["dsa"][0], bottom, TRACKS["dsa"][1], sr_p + 1.4)
-    b.vline("met2", rbl_x, a_y - 0.13, 0, 0.2)
+    b.vline("met2", rbl_x, b_y - 0.13, 0, 0.2)
     b.finish(height)
     for name in ("vss", "wbl", "vdd"):
         track(cell, name, 0, height)

@@ -10,19 +10,29 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 DECK = ROOT / "benches" / "sa_offset.sp"
 
+
+def deck_param(name):
+    return float(re.search(rf"^\.param {name}=(\S+)$", DECK.read_text(), re.M).group(1))
+
+
+# one step of the deck's ramp; a sharp threshold is found to within half of it
+STEP_MV = 1000 * 2 * deck_param("span") / deck_param("steps")
+
 # a comparator of known offset stands in for the latch, so that only the
-# deck's own sampling and arithmetic are judged. it samples while sae is high
-# and holds while sae is low. hysteresis moves its threshold by half the
-# amount either way, depending on the previous decision, which a second
-# hold stage keeps through the sae high phase.
+# deck's own sampling and arithmetic are judged. like the latch, it decides on
+# the rising edge of sae: a master stage follows the comparison while sae is
+# low and holds it while sae is high, and the output stage takes it while sae
+# is high and holds it while sae is low, on a hundredth of the master's
+# capacitance so that it takes the whole level. hysteresis moves its threshold by
+# half the amount either way, depending on the decision held at the output.
 STAND_IN = """
 .subckt sense_amp sae qen inp inn dsa q vdd vss
-bthreshold thr vss v = {offset} + {hysteresis}*(u(v(previous) - v(vdd)/2) - 0.5)
+bthreshold thr vss v = {offset} + {hysteresis}*(u(v(hold) - v(vdd)/2) - 0.5)
 bcompare cmp vss v = v(vdd)*u({polarity}*(v(thr) - (v(inp) - v(inn))))
-ssample cmp hold sae vss sample_switch
-chold hold vss 100f
-sprevious hold previous vdd sae sample_switch
-cprevious previous vss 100f
+smaster cmp master vdd sae sample_switch
+cmaster master vss 100f
+sslave master hold sae vss sample_switch
+chold hold vss 1f
 bdsa dsa vss v = v(hold)*{stuck}
 bq q vss v = v(hold)*{stuck}
 .model sample_switch sw vt={vdd/2} vh=0 ron=1k roff=1e12
@@ -72,13 +82,13 @@ def figure(log):
 def test_positive_offset():
     code, log = run_deck("positive", offset=7.3)
     assert code == 0, log[-2000:]
-    assert figure(log) == pytest.approx(7.3, abs=0.6)
+    assert figure(log) == pytest.approx(7.3, abs=STEP_MV / 2 + 0.1)
 
 
 def test_negative_offset():
     code, log = run_deck("negative", offset=-12.6)
     assert code == 0, log[-2000:]
-    assert figure(log) == pytest.approx(-12.6, abs=0.6)
+    assert figure(log) == pytest.approx(-12.6, abs=STEP_MV / 2 + 0.1)
 
 
 # a latch that favours its previous decision splits the two ramps, and one
@@ -87,9 +97,9 @@ def test_negative_offset():
 def test_directions_are_averaged(hysteresis, apart):
     code, log = run_deck(f"hysteresis_{hysteresis:+.0f}", offset=5.0, hysteresis=hysteresis)
     assert code == 0, log[-2000:]
-    assert figure(log) == pytest.approx(5.0, abs=0.6)
+    assert figure(log) == pytest.approx(5.0, abs=STEP_MV / 2 + 0.1)
     measured = float(re.search(r"rising, (\S+) mV apart", log).group(1))
-    assert measured == pytest.approx(apart, abs=1.2)
+    assert measured == pytest.approx(apart, abs=STEP_MV)
 
 
 def test_swapped_inputs_fail():
@@ -99,7 +109,7 @@ def test_swapped_inputs_fail():
 
 
 def test_offset_outside_ramp_fails():
-    code, log = run_deck("outside", offset=70.0)
+    code, log = run_deck("outside", offset=130.0)
     assert code != 0
     assert "offset_mv =" not in log
 
