@@ -72,6 +72,13 @@ def label(cell, layer, text, x, y):
     cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=LABEL_DATATYPE))
 
 
+def cut(cell, layer, x, y, **pads):
+    """One cut of the kit's size at (x, y), with a pad of the given size on each named layer."""
+    square(cell, layer, x, y, CUT[layer])
+    for pad, size in pads.items():
+        square(cell, pad, x, y, size)
+
+
 def track(cell, name, y0, y1):
     x0, x1 = TRACKS[name]
     box(cell, "met2", x0, y0, x1, y1)
@@ -83,13 +90,13 @@ def stack(cell, x, y, bottom, top, landing=True):
     Without landing, the shape already drawn on the bottom layer is the pad.
     """
     if bottom in ("diff", "tap", "poly"):
-        square(cell, "licon", x, y, CUT["licon"])
+        cut(cell, "licon", x, y)
         bottom = "li"
     first, last = STACK.index(bottom), STACK.index(top)
     for layer in STACK[first + (0 if landing else 1):last + 1]:
         square(cell, layer, x, y, PAD[layer])
     for layer in STACK[first:last]:
-        square(cell, CUT_ABOVE[layer], x, y, CUT[CUT_ABOVE[layer]])
+        cut(cell, CUT_ABOVE[layer], x, y)
 
 
 def contacts(extent):
@@ -112,7 +119,7 @@ def mos(cell, x, y, w, l, fingers=1, tap="diff"):
         centre = x + k * (SD + l) + SD / 2
         strips.append(centre)
         for offset in contacts(w):
-            square(cell, "licon", centre, y + offset, CUT["licon"])
+            cut(cell, "licon", centre, y + offset)
         ys = [y + offset for offset in contacts(w)]
         box(cell, "li", centre - 0.085, min(ys) - 0.165, centre + 0.085, max(ys) + 0.165)
     for k in range(fingers):
@@ -125,7 +132,7 @@ def mos(cell, x, y, w, l, fingers=1, tap="diff"):
 def gate_contact(cell, x, y, top="li"):
     """A poly pad with its licon, npc and li landing, centred at (x, y)."""
     box(cell, "poly", x - 0.165, y - 0.135, x + 0.165, y + 0.135)
-    square(cell, "licon", x, y, CUT["licon"])
+    cut(cell, "licon", x, y)
     square(cell, "npc", x, y, 0.37)
     box(cell, "li", x - 0.165, y - 0.085, x + 0.165, y + 0.085)
     if top != "li":
@@ -196,7 +203,7 @@ def draw_edram_cell(lib):
     box(cell, "li", sn_x - 0.085, mw_y + 0.045, sn_x + 0.085, sn_y + 0.085)
     box(cell, "li", sum(mr_gates[1]) / 2, sn_y - 0.085, sn_x, sn_y + 0.085)
     stack(cell, sn_x, via_y, "li", "met2")
-    square(cell, "via2", sn_x, via_y, 0.2)
+    cut(cell, "via2", sn_x, via_y)
 
     # plate extension kept to the via2 enclosure, to hold the 1.34 to the next capm
     box(cell, "met3", sn_x - 0.165, top, sn_x + 0.165, via_y + 0.165)
@@ -216,7 +223,7 @@ def draw_edram_cell(lib):
     box(cell, "met3", left - 0.14, bottom - 0.14, right + 0.14, top + 0.14)
     for x in (-1.0, 0.0, 1.0):
         for y in (-1.0, 0.0, 1.0):
-            square(cell, "via3", COLUMN_WIDTH / 2 + x, CELL_HEIGHT / 2 + y, 0.2)
+            cut(cell, "via3", COLUMN_WIDTH / 2 + x, CELL_HEIGHT / 2 + y)
     box(cell, "met4", 0.0, 0.0, COLUMN_WIDTH, CELL_HEIGHT)
 
     for name in ("vss", "wbl", "rbl", "vdd"):
@@ -336,7 +343,7 @@ class Block:
             if k not in bare:
                 ys = [y + sign * offset for offset in contacts(height)]
                 for cy in ys:
-                    square(self.cell, "licon", centre, cy, 0.17)
+                    cut(self.cell, "licon", centre, cy)
                 self.box("li", centre - 0.085, min(ys) - 0.165, centre + 0.085, max(ys) + 0.165)
             strips.append(centre)
             left += width
@@ -360,32 +367,25 @@ class Block:
 
     def pad(self, x, y, metal=False, flat=False):
         self.rect("poly", x, y, 0.27, 0.33)
-        square(self.cell, "licon", x, y, 0.17)
+        cut(self.cell, "licon", x, y)
         self.rect("npc", x, y, 0.37, 0.37)
         self.rect("li", x, y, *((0.33, 0.17) if flat else (0.17, 0.33)))
         if metal:
             self.mcon(x, y)
 
     def mcon(self, x, y, upright=False):
-        square(self.cell, "mcon", x, y, 0.17)
-        self.rect("met1", x, y, *((0.23, 0.29) if upright else (0.29, 0.23)))
+        cut(self.cell, "mcon", x, y, met1=(0.23, 0.29) if upright else (0.29, 0.23))
 
     def via(self, x, y, upright=False):
-        square(self.cell, "via", x, y, 0.15)
         size = (0.26, 0.32) if upright else (0.32, 0.26)
-        self.rect("met1", x, y, *size)
-        self.rect("met2", x, y, *size)
+        cut(self.cell, "via", x, y, met1=size, met2=size)
 
     def via2(self, x, y):
-        square(self.cell, "via2", x, y, 0.2)
-        self.rect("met2", x, y, 0.28, 0.37)
-        self.rect("met3", x, y, 0.33, 0.33)
+        cut(self.cell, "via2", x, y, met2=(0.28, 0.37), met3=0.33)
 
     def tap(self, x, y, kind):
         """A tap with one licon, its li and a met1 landing."""
-        self.rect("tap", x, y, 0.41, 0.41)
-        square(self.cell, "licon", x, y, 0.17)
-        self.rect("li", x, y, 0.17, 0.33)
+        cut(self.cell, "licon", x, y, tap=0.41, li=(0.17, 0.33))
         self.mcon(x, y)
         self.rect("nsdm" if kind == "n" else "psdm", x, y, 0.66, 0.66)
 
@@ -799,25 +799,19 @@ def li_column(cell, x, y0, y1):
 
 
 def licon_li(cell, x, y, vertical=True):
-    square(cell, "licon", x, y, 0.17)
-    square(cell, "li", x, y, (0.17, 0.34) if vertical else (0.34, 0.17))
+    cut(cell, "licon", x, y, li=(0.17, 0.34) if vertical else (0.34, 0.17))
 
 
 def mcon(cell, x, y, size=(0.26, 0.32)):
-    square(cell, "mcon", x, y, 0.17)
-    square(cell, "met1", x, y, size)
+    cut(cell, "mcon", x, y, met1=size)
 
 
 def via1(cell, x, y, size=(0.26, 0.32)):
-    square(cell, "via", x, y, 0.15)
-    square(cell, "met1", x, y, size)
-    square(cell, "met2", x, y, size)
+    cut(cell, "via", x, y, met1=size, met2=size)
 
 
 def via2(cell, x, y):
-    square(cell, "via2", x, y, 0.2)
-    square(cell, "met2", x, y, (0.28, 0.37))
-    square(cell, "met3", x, y, 0.39)
+    cut(cell, "via2", x, y, met2=(0.28, 0.37), met3=0.39)
 
 
 def gate_pad(cell, x, y, vertical_li=True):
@@ -830,7 +824,7 @@ def strip(cell, x, y0, y1):
     """Licons and li down the middle of a source or drain strip from y0 to y1."""
     ys = [y0 + offset for offset in contacts(y1 - y0)]
     for y in ys:
-        square(cell, "licon", x, y, 0.17)
+        cut(cell, "licon", x, y)
     span = (min(ys) - 0.165, max(ys) + 0.165)
     li_column(cell, x, *span)
     return span
