@@ -19,7 +19,7 @@ which runs ``signoff sim crossings/edram.toml read_access refresh sa_offset rete
      - stored 1 (V)
      - refresh errors
      - retention errors (3 samples)
-     - sense-amplifier offset
+     - sense-amplifier offset (mV, 3 samples)
    * - ss_cold_high_vdd
      - ss, 1.98 V, -40 C
      - 3.07
@@ -27,7 +27,7 @@ which runs ``signoff sim crossings/edram.toml read_access refresh sa_offset rete
      - 1.086
      - 0
      - 0
-     - not measured
+     - 16.5 to 28.6
    * - ff_hot_low_vdd
      - ff, 1.62 V, 85 C
      - 3.41
@@ -35,7 +35,7 @@ which runs ``signoff sim crossings/edram.toml read_access refresh sa_offset rete
      - 0.899
      - 0
      - 0
-     - not measured
+     - 20.9 to 22.9
    * - fs_hot_low_vdd
      - fs, 1.62 V, 85 C
      - 3.99
@@ -43,7 +43,7 @@ which runs ``signoff sim crossings/edram.toml read_access refresh sa_offset rete
      - 0.814
      - 0
      - 0
-     - not measured
+     - 16.2 to 18.1
    * - sf_cold_low_vdd
      - sf, 1.62 V, -40 C
      - 4.40
@@ -51,7 +51,7 @@ which runs ``signoff sim crossings/edram.toml read_access refresh sa_offset rete
      - 0.856
      - 0
      - 0
-     - not measured
+     - 14.3 to 25.3
    * - ss_cold_passives_low
      - ss, 1.62 V, -40 C, resistors and capacitors low
      - 4.95
@@ -59,7 +59,7 @@ which runs ``signoff sim crossings/edram.toml read_access refresh sa_offset rete
      - 0.774
      - 0
      - 0
-     - not measured
+     - 14.5 to 18.5
    * - ff_hot_passives_high
      - ff, 1.98 V, 85 C, resistors and capacitors high
      - 2.46
@@ -67,8 +67,8 @@ which runs ``signoff sim crossings/edram.toml read_access refresh sa_offset rete
      - 1.206
      - 0
      - 0
-     - not measured
+     - 27.2 to 31.2
 
 Every block worked at every crossing, and every figure that was measured meets its row. The mismatch samples of read_access and refresh stayed inside the same limits (worst margin 199 mV at ss_cold_high_vdd), except one read_access sample at ss_cold_passives_low, whose ngspice run was killed when the machine ran out of memory under other runs; that sample was not run again.
 
-The sense-amplifier offset was not measured at any crossing. Every offset run stopped with its threshold outside the bench's ramp of plus and minus 50 mV, because the extracted latch carries a systematic offset of about 110 mV (``doc/notes/sense_amp_layout_offset.md``). This case stands in ``signoff/pending`` under the sa_offset row.
+The sense-amplifier offset column was run again after the input pair of the drawn latch was redrawn (``doc/notes/sense_amp_layout_offset.md``), with ``signoff sim crossings/edram.toml sa_offset --corner <the six crossings> --samples 3 -j 4``. Every threshold lies inside the bench's ramp of plus and minus 100 mV. The other columns come from the run before that change; the redrawn latch was not run there again. Three samples give no useful sigma, so the offset row itself is judged at the five corners of the specification in CI.

@@ -97,7 +97,7 @@ Drawn column
 
 One column is drawn by ``layout/column.py`` (gdstk) and assembled from its four leaves: the write driver at the bottom, the sense amplifier above it, 16 cells, a vss strap, and the precharge at the top. Every block is 4.6 um wide, and met2 tracks for vss, wbl, rbl, dsa and vdd run through the blocks by abutment. WWL and RWL are met1 rows across each cell, and the cells' met4 sheet over their capacitors comes down to the vss track in the strap. The cell is 4.6 um by 4.75 um, set by Magic's 1.34 um from met3 to a foreign capacitor (``doc/notes/cell_pitch_met3_to_capm.md``). Each leaf and the column pass DRC in both decks and LVS in ``signoff run signoff/leaves.toml`` and ``signoff run signoff/column.toml``, and every bench of ``signoff/edram.toml`` simulates the four extracted leaves.
 
-The input pair of the sense amplifier is a common-centroid row D A B B A D, and the latch pairs are mirror-symmetric about the block's centre line, with RBL and VREF brought to the pair in met2 over equal lengths (2.585 um). The end dummies are tied to fp, which gives the extracted latch a systematic offset of about 110 mV at tt (``doc/notes/sense_amp_layout_offset.md``).
+The input pair of the sense amplifier is a common-centroid row B A A B (A on inp, B on inn) with a dummy poly on field at each end, tied to the rail beside it; no dummy diffusion loads either drain. fn takes the two end strips, whose extra junction offsets fp's longer met2 run beside the vss and wbl tracks (extracted wiring 3.75 fF on fp and 3.67 fF on fn). inp reaches the inner gates from above and inn the outer gates from below, each over 0.3 um of met2 on the read bitline's x. The latch pairs are mirror-symmetric about the block's centre line. On the extracted latch, sa_offset gives a mean of 23 to 36 mV and a sigma of 7.2 to 9.9 mV over 30 samples at each of the five corners (``signoff sim signoff/edram.toml sa_offset --corner ...``, one corner at a time); the schematic gives 35 mV of mean at tt under the same loading. The mean is the one-sided kickback onto inp, which the macro's 10 kOhm read path carries too. The first drawing, with dummies tied to fp, had about 110 mV (``doc/notes/sense_amp_layout_offset.md``).
 
 A read straight after a rewrite
 -------------------------------
@@ -129,7 +129,7 @@ A cell that held a 1 keeps the node between MR and MS at 0 V. When it is rewritt
 Smallest margin that reads
 --------------------------
 
-``make vref-sweep`` runs read_access with VREF raised toward the read-0 bitline, so that the read-0 margin at SAE shrinks while everything else stays. On the extracted leaves:
+``make vref-sweep`` runs read_access with VREF raised toward the read-0 bitline, so that the read-0 margin at SAE shrinks while everything else stays. On the extracted leaves, with the sense amplifier's input pair drawn B A A B (``doc/notes/sense_amp_layout_offset.md``):
 
 .. list-table::
    :header-rows: 1
@@ -139,23 +139,23 @@ Smallest margin that reads
      - worst margin at SAE (mV)
      - result
    * - ff_hot
-     - 1.82
-     - 85.6
+     - 1.68, 1.76, 1.82, 1.86
+     - 216.1, 139.5, 82.5, 44.7
      - every bit read correctly
    * - ff_hot
-     - 1.86
-     - (not measured)
-     - a 0 read as 1 in cycle 3
+     - 1.90
+     - 7.0
+     - every bit read correctly
    * - ss_cold
-     - 1.50
-     - 63.6
+     - 1.32, 1.40, 1.46, 1.50
+     - 240.8, 160.9, 100.9, 61.0
      - every bit read correctly
    * - ss_cold
      - 1.54
-     - (not measured)
-     - a 0 read as 1 in cycle 6, the read straight after the rewrite
+     - 21.1
+     - every bit read correctly
 
-So the macro still reads with 85.6 mV at ff_hot and 63.6 mV at ss_cold, and fails somewhere below. The schematic latch had read a 0 at ff_hot with 22 mV. The difference is the drawn latch's systematic offset (``doc/notes/sense_amp_layout_offset.md``).
+So the macro still reads with 7.0 mV of margin at ff_hot and 21.1 mV at ss_cold, the last points of the sweep; no point of the sweep misread, so the margin at which it fails was not found. The read path's margin at SAE is not the offset bench's threshold: VREF here sits 80 mV below the supply, where the input pair works at another common mode than in the offset bench, and the bitline keeps moving after SAE. The first drawn latch, with dummies tied to fp, misread a 0 at VREF 1.86 V at ff_hot and 1.54 V at ss_cold, and read at 85.6 and 63.6 mV.
 
 Known limits of this cut
 ------------------------
