@@ -33,7 +33,10 @@ xload15 q15 vdd 0 bench_load
 .control
 set num_threads=1
 save v(clk) v(xcore.sae) v(vref) i(vsup) v(q0) v(xcore.xcol0.rbl) v(q1) v(xcore.xcol1.rbl) v(q2) v(xcore.xcol2.rbl) v(q3) v(xcore.xcol3.rbl) v(q4) v(xcore.xcol4.rbl) v(q5) v(xcore.xcol5.rbl) v(q6) v(xcore.xcol6.rbl) v(q7) v(xcore.xcol7.rbl) v(q8) v(xcore.xcol8.rbl) v(q9) v(xcore.xcol9.rbl) v(q10) v(xcore.xcol10.rbl) v(q11) v(xcore.xcol11.rbl) v(q12) v(xcore.xcol12.rbl) v(q13) v(xcore.xcol13.rbl) v(q14) v(xcore.xcol14.rbl) v(q15) v(xcore.xcol15.rbl)
-tran 0.1n $&tstop
+* a 0.2 ns step limit: at tt it moved the average supply current by 0.4% against a
+* 0.1 ns limit (208.4 against 207.5 uA) and took a quarter less cpu; the printed
+* margin comes out 18 mV lower, and read_access keeps 0.1 ns for the margin rows
+tran 0.2n $&tstop
 shell python3 $ROOT/benches/cpu_time.py
 set wr_singlescale
 set wr_vecnames
