@@ -2,7 +2,7 @@
 
 Hosgain is a 256-bit gain-cell eDRAM macro of 16 rows by 16 columns on SKY130, the sample buffer of a wearable biosignal chip. It reads or writes one 16-bit word in every 20 ns cycle at 50 MHz and delivers a read word within 6 ns of the rising clock edge, from 1.62 V to 1.98 V and -40 C to 85 C. The clock and the sense reference VREF come from the chip. The cell is a three-transistor gain cell with a 3 um by 3 um MIM storage capacitor, in which a long standard-threshold write device keeps leakage off the storage node and a wide, long low-threshold read device gives read current from a stored 1 that has lost a threshold.
 
-This cut of the design is the analog core on transistors, as hand-written SPICE, with one column drawn by a gdstk script: its cell, precharge, sense amplifier and write driver are extracted from their layouts and simulated so in every bench. The refresh sequencer and the real-number model are not built yet and stand in `signoff/pending`, with the sense amplifier's offset row (its drawn latch has a systematic offset, see "Results").
+This cut of the design is the analog core on transistors, as hand-written SPICE, with one column drawn by a gdstk script: its cell, precharge, sense amplifier and write driver are extracted from their layouts and simulated so in every bench. The refresh sequencer and the real-number model are not built yet and stand in `signoff/pending`.
 
 ## Block diagram
 
@@ -28,18 +28,18 @@ This cut of the design is the analog core on transistors, as hand-written SPICE,
 
 ## Results
 
-The figures below come from the PDK's models with junction areas on every device. The four leaves of the column (`edram_cell`, `rbl_precharge`, `sense_amp`, `write_driver`) are simulated from their extracted layouts (Magic, capacitance only), and the row decoder, wordline drivers, control and registers from their schematics with estimated wire loads. The sign-off tool prints such rows as "met on the schematic", because some blocks are still schematics. The table is the `spec` table of the whole `signoff run signoff/edram.toml` in a `.ci/run` on a clean clone on 2026-12-24, which ended in SIGNOFF OPEN for `edram` and `leaves` (every failure on the pending list) and SIGNOFF PASS for `column`. "Where" is the corner (and Monte Carlo sample) of the worst figure. "Least" and "Greatest" span every corner and sample run for the row.
+The figures below come from the PDK's models with junction areas on every device. The four leaves of the column (`edram_cell`, `rbl_precharge`, `sense_amp`, `write_driver`) are simulated from their extracted layouts (Magic, capacitance only), and the row decoder, wordline drivers, control and registers from their schematics with estimated wire loads. The sign-off tool prints such rows as "met on the schematic", because some blocks are still schematics. The table is the `spec` table of the whole `signoff run signoff/edram.toml` in a `.ci/run` on a clean clone on 2026-12-24, which ended in SIGNOFF OPEN for `edram` (every failure on the pending list) and SIGNOFF PASS for `column`. In that run `leaves` failed only its planted layout fault, whose patch no longer applied after a change to the layout script; the patch was mended and `signoff run signoff/leaves.toml` then ended in SIGNOFF PASS, with the same rows. "Where" is the corner (and Monte Carlo sample) of the worst figure. "Least" and "Greatest" span every corner and sample run for the row.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | whole macro, seeded random words in 16 writes and 16 reads twice over, alternating at 50 MHz with refresh cycles, all 512 bits correct | at least 512 | 512 | bits | tt | 512 | 512 | met, column leaves extracted |
 | whole macro, checkerboard then its inverse, writes and reads alternating at 50 MHz, all 512 bits correct | at least 512 | 512 | bits | tt | 512 | 512 | met, column leaves extracted |
-| clock to latched data, worst of a 0 and a 1, column extracted once drawn | at most 6 | 4.9474 | ns | ss_cold | 2.4598 | 4.9474 | met, column leaves extracted |
-| read bitline distance from the reference when the latch fires, worst of a 0 and a 1 | at least 100 | 219.17 | mV | ff_hot | 219.17 | 243.36 | met, column leaves extracted |
-| input offset of the sense amplifier, untrimmed, extracted latch once drawn | at most 15 |  | mV |  |  |  | not measured: the threshold lies outside the bench's ramp (pending) |
+| clock to latched data, worst of a 0 and a 1, column extracted once drawn | at most 6 | 4.9437 | ns | ss_cold | 2.4534 | 4.9437 | met, column leaves extracted |
+| read bitline distance from the reference when the latch fires, worst of a 0 and a 1 | at least 100 | 216.09 | mV | ff_hot | 216.09 | 240.8 | met, column leaves extracted |
+| input offset of the sense amplifier, untrimmed, extracted latch once drawn | at most 15 | 9.8565 | mV | sf_hot, sigma of 30 samples | 7.2409 | 9.8565 | met, latch extracted |
 | both states read correctly after a 10 us hold with the write bitline at the opposite value and the wordlines idle | at most 0 | 0 | bits | ff_hot sample 1 | 0 | 0 | met, column leaves extracted |
 | as retention, after a 40 us hold | at most 0 | 0 | bits | ff_hot sample 1 | 0 | 0 | met, column leaves extracted (stretch) |
-| average supply current over the workload run, refresh running | at most 300 | 212.59 | uA | tt | 212.59 | 212.59 | met, column leaves extracted |
+| average supply current over the workload run, refresh running | at most 300 | 208.38 | uA | tt | 208.38 | 208.38 | met, column leaves extracted |
 | read access of the real-number model against the transistors | at most 15 |  | % |  |  |  | not built (pending) |
 | self-checking bench of the refresh sequencer around the macro model | at most 0 |  |  |  |  |  | not built (pending) |
 | outputs that are unknown after reset | at most 0 |  |  |  |  |  | not built (pending) |
@@ -48,7 +48,7 @@ The figures below come from the PDK's models with junction areas on every device
 | worst hold slack over the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not built (pending) |
 | rows starting from decayed levels are refreshed back to written levels and read correctly before any rewrite | at most 0 | 0 | bits | tt | 0 | 0 | met, column leaves extracted |
 | Q at the end of each refresh cycle still holds the last user read | at most 0 | 0 | bits | tt | 0 | 0 | met, column leaves extracted |
-| a written 1 on the storage node after the write window, at least the gate voltage the read device is sized for | at least 0.72 | 0.75412 | V | fs_cold | 0.75412 | 1.2266 | met, column leaves extracted |
+| a written 1 on the storage node after the write window, at least the gate voltage the read device is sized for | at least 0.72 | 0.75412 | V | fs_cold | 0.75412 | 1.2264 | met, column leaves extracted |
 
 The drawn blocks are judged alone in `signoff/leaves.toml` and `signoff/column.toml` (same CI run), each on its own extracted netlist at the five corners:
 
@@ -56,11 +56,11 @@ The drawn blocks are judged alone in `signoff/leaves.toml` and `signoff/column.t
 |---|---|---|---|---|---|
 | `edram_cell` | read current into a bitline held at the supply, after a write of 1 | at least 15 uA | 26.5 uA | fs_cold | met, extracted |
 | `rbl_precharge` | 40 fF bitline restored from 0 V to within 50 mV of the supply | at most 1 ns | 0.764 ns | ss_cold | met, extracted |
-| `sense_amp` | wrong decisions with the bitline 100 mV on either side of VREF | at most 0 |  |  | not measured at tt, ff_hot and sf_hot, where the latch never reached the right level (pending) |
+| `sense_amp` | wrong decisions with the bitline 100 mV on either side of VREF | at most 0 | 0 | all corners | met, extracted |
 | `write_driver` | write enable to the write bitline at 90% of its swing | at most 1 ns | 0.794 ns | ss_cold | met, extracted |
 | `edram_column` | a 1 and a 0 written and read back in the cell farthest from the sense amplifier | at most 0 bits | 0 | all corners | met, extracted |
 
-Every leaf and the column pass DRC in the kit's KLayout deck and in Magic's full rules, and LVS. The drawn sense amplifier has a systematic offset of about 110 mV at tt (35 mV for its schematic under the same loading), and a spread of 9.5 mV sigma over 30 samples, measured once with a wider ramp than the bench's. Its end dummies tie extra diffusion to one side of the preamp (`doc/notes/sense_amp_layout_offset.md`). The macro still reads every bit with at least 219 mV of bitline margin, and a VREF sweep (`make vref-sweep`, in `doc/design_notes.rst`) reads correctly down to 85.6 mV of margin at ff_hot and 63.6 mV at ss_cold.
+Every leaf and the column pass DRC in the kit's KLayout deck and in Magic's full rules, and LVS. The sense amplifier's input pair is drawn B A A B with poly-only dummies at its ends, so that neither drain carries extra junction (`doc/notes/sense_amp_layout_offset.md`). Its extracted latch has a mean offset of 23 to 36 mV at the five corners, the one-sided kickback of the macro's loading (35 mV for the schematic at tt), and a sigma of 7.2 to 9.9 mV over 30 samples. A VREF sweep (`make vref-sweep`, in `doc/design_notes.rst`) still reads every bit with 7.0 mV of margin at ff_hot and 21.1 mV at ss_cold, the last points of the sweep.
 
 ## Layout
 
@@ -143,21 +143,21 @@ Every bench drives its inputs through 500 ohm with 0.2 ns edges, CLK through 200
 
 ## CPU time
 
-Every deck records the CPU seconds of its own ngspice process with `benches/cpu_time.py` (`cpu_seconds.txt` in its run folder), and `python3 benches/cpu_table.py build/signoff/edram` sums them after a sign-off run. The table below was summed from the same CI run as the results, in which `signoff` ran its decks in parallel at a load of about eight on the machine's eight cores. The whole `.ci/run` took 31 minutes of wall time.
+Every deck records the CPU seconds of its own ngspice process with `benches/cpu_time.py` (`cpu_seconds.txt` in its run folder), and `python3 benches/cpu_table.py build/signoff/edram` sums them after a sign-off run. The table below was summed from the same CI run as the results, in which `signoff` ran its decks in parallel at a load of about eight on the machine's eight cores. The whole `.ci/run` took 26.5 minutes of wall time and 200.2 CPU minutes (11,831 s user and 179 s system, from `/usr/bin/time` around `.ci/run`).
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| checkerboard | 5 | 75.3 |
-| read_access | 5 | 9.8 |
-| refresh | 5 | 2.4 |
-| retention | 60 | 43.1 |
-| retention_40us | 30 | 27.2 |
-| sa_offset | 150 | 15.4 |
-| workload | 1 | 16.3 |
+| checkerboard | 5 | 62.9 |
+| read_access | 5 | 10.7 |
+| refresh | 5 | 2.6 |
+| retention | 60 | 53.4 |
+| retention_40us | 30 | 33.8 |
+| sa_offset | 150 | 16.8 |
+| workload | 1 | 13.3 |
 | block benches of `leaves` and `column` | 25 | 0.3 |
-| total | 281 | 189.7 |
+| total | 281 | 193.9 |
 
-The planted refresh fault adds its refresh runs at five corners (35 s of wall time in that run), and DRC, LVS and extraction of the drawn blocks take seconds. The whole run is therefore about 190 CPU minutes of ngspice, over the 180 aimed for. The extracted leaves added about a quarter to each whole-core run (a checkerboard corner now takes 15 CPU minutes, up from 12), because every cell brings about 30 coupling capacitors. The offset runs grew by half, from the 0.6 pF capacitor on INN. The hold of a retention sample is cheap (about 530 of its 3400 time points, with a 20 ns step limit), and most of a sample's time goes into its eight write and eight read cycles.
+The rest of the 200.2 minutes is the planted refresh fault's five refresh runs, the tests, DRC, LVS and extraction. That is over the 180 CPU minutes aimed for. The checkerboard and the workload now run with a 0.2 ns step limit in place of 0.1 ns (`doc/notes/checkerboard_time_step.md`), which took about a quarter off a workload run at tt when measured side by side. The same CI run still gave more CPU than the one before it for the benches that did not change: retention rose from 43.1 to 53.4 minutes and retention_40us from 27.2 to 33.8, with the same decks. Two retention samples at ff_hot with the old and the new sense amplifier, run side by side, took 66 to 70 s and 62 s, so the CPU time of one run moves by about a fifth with the machine's load, and the budget is not shown to hold. The hold of a retention sample is cheap (about 530 of its 3400 time points, with a 20 ns step limit), and most of a sample's time goes into its eight write and eight read cycles.
 
 ## Documents
 
