@@ -28,7 +28,7 @@ This cut of the design is the analog core on transistors, as hand-written SPICE,
 
 ## Results
 
-The figures below come from the PDK's models with junction areas on every device. The four leaves of the column (`edram_cell`, `rbl_precharge`, `sense_amp`, `write_driver`) are simulated from their extracted layouts (Magic, capacitance only), and the row decoder, wordline drivers, control and registers from their schematics with estimated wire loads. The sign-off tool prints such rows as "met on the schematic", because some blocks are still schematics. The table is the `spec` table of the whole `signoff run signoff/edram.toml` in a `.ci/run` on a clean clone on 2026-12-24, which ended in SIGNOFF OPEN for `edram` (every failure on the pending list) and SIGNOFF PASS for `column`. The run before it, on the commit before the layout fault's patch was mended, gave the same figures in every row, with `leaves` failing only that fault. The last run, on the commit before this table was written, ended in SIGNOFF PASS for `leaves` too, and `.ci/run` exited 0. "Where" is the corner (and Monte Carlo sample) of the worst figure. "Least" and "Greatest" span every corner and sample run for the row.
+The figures below come from the PDK's models with junction areas on every device. The four leaves of the column (`edram_cell`, `rbl_precharge`, `sense_amp`, `write_driver`) are simulated from their extracted layouts (Magic, capacitance only), and the row decoder, wordline drivers, control and registers from their schematics with estimated wire loads. The sign-off tool prints such rows as "met on the schematic", because some blocks are still schematics. The table is the `spec` table of the whole `signoff run signoff/edram.toml` in the last `.ci/run` on a clean clone on 2026-12-24, which exited 0, with SIGNOFF OPEN for `edram` (every failure on the pending list) and SIGNOFF PASS for `leaves` and `column`. The CI run before it gave the same figure in every row; there `leaves` failed only its planted layout fault, whose patch had not been moved to a changed line of the layout script. "Where" is the corner (and Monte Carlo sample) of the worst figure. "Least" and "Greatest" span every corner and sample run for the row.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -143,7 +143,7 @@ Every bench drives its inputs through 500 ohm with 0.2 ns edges, CLK through 200
 
 ## CPU time
 
-Every deck records the CPU seconds of its own ngspice process with `benches/cpu_time.py` (`cpu_seconds.txt` in its run folder), and `python3 benches/cpu_table.py build/signoff/edram` sums them after a sign-off run. The table below was summed from the last of the two CI runs above, in which `signoff` ran its decks in parallel at a load of about eight on the machine's eight cores. The whole `.ci/run` took 27.5 minutes of wall time and 206.8 CPU minutes (12,231 s user and 177 s system, from `/usr/bin/time` around `.ci/run`). The run before it took 200.2.
+Every deck records the CPU seconds of its own ngspice process with `benches/cpu_time.py` (`cpu_seconds.txt` in its run folder), and `python3 benches/cpu_table.py build/signoff/edram` sums them after a sign-off run. The table below was summed from the last CI run above, in which `signoff` ran its decks in parallel at a load of about eight on the machine's eight cores. The whole `.ci/run` took 27.5 minutes of wall time and 206.8 CPU minutes (12,231 s user and 177 s system, from `/usr/bin/time` around `.ci/run`). The run before it took 200.2.
 
 | bench | runs | CPU minutes |
 |---|---|---|
