@@ -428,10 +428,9 @@ def draw_sense_amp(lib):
     # the two end strips, whose extra junction and longer met1 offset the longer met2 run
     # of fp beside the vss and wbl tracks; no dummy diffusion, which would load one side
     pair_top, pair_w, pair_l = -0.58, 1.5, 0.3
-    mid_strip = SD  # fp's shared middle strip
-    pair_x = MID - (4 * SD + mid_strip + 4 * pair_l) / 2
-    strips, gates = b.row(pair_x, pair_top, [(pair_w, pair_l)] * 4, top=True,
-                          widths=[SD, SD, mid_strip, SD, SD])
+    pair_length = 5 * SD + 4 * pair_l
+    pair_x = MID - pair_length / 2
+    strips, gates = b.row(pair_x, pair_top, [(pair_w, pair_l)] * 4, top=True)
     pair_bottom = pair_top - pair_w
     # inp on the inner gates from the top, inn on the outer gates from below, both on the
     # read bitline's x; the outer bar stands clear of the inner gates' endcaps
@@ -466,7 +465,7 @@ def draw_sense_amp(lib):
     # dummy poly 0.075 off the diffusion, the rule's least, tied to the rail beside it
     dummy_y = pair_bottom - 0.28
     dummy_gap = 0.075
-    for edge, side, rail_x in ((pair_x, -1, vss_x), (pair_x + 4 * SD + mid_strip + 4 * pair_l, 1, vdd_x)):
+    for edge, side, rail_x in ((pair_x, -1, vss_x), (pair_x + pair_length, 1, vdd_x)):
         near = edge + side * dummy_gap
         far = near + side * pair_l
         b.box("poly", near, pair_top + ENDCAP, far, dummy_y)
