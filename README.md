@@ -28,7 +28,7 @@ This cut of the design is the analog core on transistors, as hand-written SPICE,
 
 ## Results
 
-The figures below come from the PDK's models with junction areas on every device. The four leaves of the column (`edram_cell`, `rbl_precharge`, `sense_amp`, `write_driver`) are simulated from their extracted layouts (Magic, capacitance only), and the row decoder, wordline drivers, control and registers from their schematics with estimated wire loads. The sign-off tool prints such rows as "met on the schematic", because some blocks are still schematics. The table is the `spec` table of the whole `signoff run signoff/edram.toml` in the last `.ci/run` on a clean clone on 2026-12-24, which exited 0, with SIGNOFF OPEN for `edram` (every failure on the pending list) and SIGNOFF PASS for `leaves` and `column`. The CI run before it gave the same figure in every row; there `leaves` failed only its planted layout fault, whose patch had not been moved to a changed line of the layout script. "Where" is the corner (and Monte Carlo sample) of the worst figure. "Least" and "Greatest" span every corner and sample run for the row.
+The figures below come from the PDK's models with junction areas on every device. The four leaves of the column (`edram_cell`, `rbl_precharge`, `sense_amp`, `write_driver`) are simulated from their extracted layouts (Magic, capacitance only), and the row decoder, wordline drivers, control and registers from their schematics with estimated wire loads. The sign-off tool prints such rows as "met on the schematic", because some blocks are still schematics. The table is the `spec` table of the whole `signoff run signoff/edram.toml` in the last `.ci/run` on a clean clone on 2026-12-24, which exited 0, with SIGNOFF OPEN for `edram` (every failure on the pending list) and SIGNOFF PASS for `leaves` and `column`. The two CI runs before it gave the same figure in every row; in the first of them `leaves` failed only its planted layout fault, whose patch had not been moved to a changed line of the layout script. "Where" is the corner (and Monte Carlo sample) of the worst figure. "Least" and "Greatest" span every corner and sample run for the row.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -143,21 +143,21 @@ Every bench drives its inputs through 500 ohm with 0.2 ns edges, CLK through 200
 
 ## CPU time
 
-Every deck records the CPU seconds of its own ngspice process with `benches/cpu_time.py` (`cpu_seconds.txt` in its run folder), and `python3 benches/cpu_table.py build/signoff/edram` sums them after a sign-off run. The table below was summed from the last CI run above, in which `signoff` ran its decks in parallel at a load of about eight on the machine's eight cores. The whole `.ci/run` took 27.5 minutes of wall time and 206.8 CPU minutes (12,231 s user and 177 s system, from `/usr/bin/time` around `.ci/run`). The run before it took 200.2.
+Every deck records the CPU seconds of its own ngspice process with `benches/cpu_time.py` (`cpu_seconds.txt` in its run folder), and `python3 benches/cpu_table.py build/signoff/edram` sums them after a sign-off run. The table below was summed from the last CI run above, in which `signoff` ran its decks in parallel at a load of about eight on the machine's eight cores. The whole `.ci/run` took 26.6 minutes of wall time and 200.2 CPU minutes (11,835 s user and 176 s system, from `/usr/bin/time` around `.ci/run`). The two runs before it took 200.2 and 206.8.
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| checkerboard | 5 | 64.2 |
-| read_access | 5 | 10.6 |
-| refresh | 5 | 2.8 |
-| retention | 60 | 54.8 |
-| retention_40us | 30 | 34.7 |
-| sa_offset | 150 | 18.2 |
-| workload | 1 | 14.0 |
-| block benches of `leaves` and `column` | 25 | 0.4 |
-| total | 281 | 199.7 |
+| checkerboard | 5 | 64.4 |
+| read_access | 5 | 11.1 |
+| refresh | 5 | 2.4 |
+| retention | 60 | 52.4 |
+| retention_40us | 30 | 31.3 |
+| sa_offset | 150 | 17.9 |
+| workload | 1 | 13.6 |
+| block benches of `leaves` and `column` | 25 | 0.3 |
+| total | 281 | 193.4 |
 
-The rest of the 206.8 minutes is the planted refresh fault's five refresh runs, the tests, DRC, LVS and extraction. That is over the 180 CPU minutes aimed for. The checkerboard and the workload now run with a 0.2 ns step limit in place of 0.1 ns (`doc/notes/checkerboard_time_step.md`), which took about a quarter off a workload run at tt when measured side by side. These runs still gave more CPU than the run before the trims for the benches that did not change: retention rose from 43.1 to 54.8 minutes and retention_40us from 27.2 to 34.7, with the same decks. Two retention samples at ff_hot, run side by side, took 66 to 70 s with the old sense amplifier and 62 s with the new one, so the redraw did not slow them; the same decks' median sample took 42 s in the earlier CI run and 52 s in these, so the CPU time of a run moves by about a fifth with the machine's load. The budget is not shown to hold. The hold of a retention sample is cheap (about 530 of its 3400 time points, with a 20 ns step limit), and most of a sample's time goes into its eight write and eight read cycles.
+The rest of the 200.2 minutes is the planted refresh fault's five refresh runs, the tests, DRC, LVS and extraction. That is over the 180 CPU minutes aimed for. The checkerboard and the workload now run with a 0.2 ns step limit in place of 0.1 ns (`doc/notes/checkerboard_time_step.md`), which took about a quarter off a workload run at tt when measured side by side. These runs still gave more CPU than the run before the trims for the benches that did not change: retention rose from 43.1 to 52 to 55 minutes and retention_40us from 27.2 to 31 to 35, with the same decks. Two retention samples at ff_hot, run side by side, took 66 to 70 s with the old sense amplifier and 62 s with the new one, so the redraw did not slow them; the same decks' median sample took 42 s in the earlier CI run and 52 s in these, so the CPU time of a run moves by about a fifth with the machine's load. The budget is not shown to hold. The hold of a retention sample is cheap (about 530 of its 3400 time points, with a 20 ns step limit), and most of a sample's time goes into its eight write and eight read cycles.
 
 ## Documents
 
