@@ -15,7 +15,7 @@ ALL_ONES = 0xFFFF
 REFRESH_EVERY = 15
 WORKLOAD_SEED = 20261224
 HOLD_NS = {"retention": 10000.0, "retention_40us": 40000.0}
-GRID_NS = 0.1
+GRID_NS = 0.25
 GRID_BEFORE_NS = 0.5
 GRID_AFTER_NS = 4.0
 RETENTION_ROWS = 8
@@ -224,10 +224,12 @@ def include_text(bench):
 
 
 def step_grid(ops, edges):
-    """A source with a corner every 0.1 ns through each read phase, which holds the solver's step there.
+    """A source with a corner every 0.25 ns through each read phase, which holds the solver's step there.
 
     The hold runs with a coarse step limit, and a step of that size across the latch's regeneration
-    resolves the decision wrongly.
+    resolves the decision wrongly. After each corner ngspice cuts its next step to a tenth of the
+    distance to the following corner and then at most doubles it, so the steps between two corners
+    run from about 0.025 to 0.13 ns, near those of a 0.1 ns limit.
     """
     times = []
     for op, edge in zip(ops, edges):

@@ -287,6 +287,34 @@ def test_include_clock_low_through_hold():
         assert level(clock, t) == 0
 
 
+
+def grid_corners(text):
+    lines = text.splitlines()
+    start = next(k for k, line in enumerate(lines) if line.startswith("vgrid grid 0 pwl(0 0"))
+    fields = []
+    for line in lines[start + 1:]:
+        if not line.startswith("+ "):
+            break
+        fields += line[2:].rstrip(")").split()
+    assert fields[1::2] == ["0"] * (len(fields) // 2)
+    return [float(time.rstrip("n")) for time in fields[::2]]
+
+
+@pytest.mark.parametrize("bench", ["retention", "retention_40us"])
+def test_grid_spans_each_read_at_a_quarter_nanosecond(bench):
+    corners = grid_corners(stimulus.include_text(bench))
+    ops, edges, _ = stimulus.timeline(bench)
+    reads = [edge for op, edge in zip(ops, edges) if op.kind == "read"]
+    # 0.5 ns before each read edge to 4 ns after it, written out apart from the script
+    wanted = [round(edge - 0.5 + 0.25 * n, 3) for edge in reads for n in range(19)]
+    assert corners == wanted
+    assert max(np.diff(corners)[np.diff(corners) < 1.0]) == pytest.approx(0.25)
+
+
+@pytest.mark.parametrize("bench", ["checkerboard", "workload", "read_access", "refresh"])
+def test_no_grid_outside_the_hold_benches(bench):
+    assert "vgrid" not in stimulus.include_text(bench)
+
 # committed includes
 
 def copy_includes(name):
