@@ -36,6 +36,10 @@ save v(clk) v(xcore.sae) v(vref) i(vsup) v(q0) v(xcore.xcol0.rbl) v(q1) v(xcore.
 * a 0.2 ns step limit: this bench counts correct bits, and its printed margin comes
 * out 16 mV below to 6 mV above that of a 0.1 ns limit at tt; read_access keeps
 * 0.1 ns for the margin and access rows. A 0.3 ns limit misread 8 bits at ss_cold
+* bypass lets ngspice reuse a device's last evaluation while its terminal voltages stay
+* within the solver's tolerances, as most of the array's cells do in any cycle: at tt, ss_cold and
+* ff_hot it read the same 512 bits with margins within 0.6 mV and took 12 to 16% less cpu
+.option bypass=1
 tran 0.2n $&tstop
 shell python3 $ROOT/benches/cpu_time.py
 set wr_singlescale

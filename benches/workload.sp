@@ -36,6 +36,9 @@ save v(clk) v(xcore.sae) v(vref) i(vsup) v(q0) v(xcore.xcol0.rbl) v(q1) v(xcore.
 * a 0.2 ns step limit: at tt it moved the average supply current by 0.4% against a
 * 0.1 ns limit (208.4 against 207.5 uA) and took a quarter less cpu; the printed
 * margin comes out 18 mV lower, and read_access keeps 0.1 ns for the margin rows
+* bypass, as in the checkerboard: at tt the average supply current moved from 208.38 to
+* 208.45 uA, with the same bits and q_hold figures
+.option bypass=1
 tran 0.2n $&tstop
 shell python3 $ROOT/benches/cpu_time.py
 set wr_singlescale
