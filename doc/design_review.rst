@@ -50,7 +50,7 @@ The plan of the macro was reviewed before any circuit was drawn, by working conc
    * - R8
      - The CPU budget of CI left out the stretch runs, the offset runs, the model and the flow, and underestimated the whole-core runs.
      - medium
-     - Holds run with a 20 ns step limit, only the needed nodes are saved, and the README keeps a table of CPU minutes from the logs of a whole run.
+     - Holds run with a 500 ns step limit, only the needed nodes are saved, and the README keeps a table of CPU minutes from the logs of a whole run.
      - the CPU table in the README
    * - R9
      - The kit's sf section is fast NMOS with slow PMOS and fs the reverse, against the comment in its library file, so the old sf_cold corner was not the slow-cell case.

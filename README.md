@@ -28,7 +28,7 @@ This cut of the design is the analog core on transistors, as hand-written SPICE,
 
 ## Results
 
-The figures below come from the PDK's models with junction areas on every device. The four leaves of the column (`edram_cell`, `rbl_precharge`, `sense_amp`, `write_driver`) are simulated from their extracted layouts (Magic, capacitance only), and the row decoder, wordline drivers, control and registers from their schematics with estimated wire loads. The sign-off tool prints such rows as "met on the schematic", because some blocks are still schematics. The table is the `spec` table of the whole `signoff run signoff/edram.toml` in the last `.ci/run` on a clean clone on 2026-12-24, which exited 0, with SIGNOFF OPEN for `edram` (every failure on the pending list) and SIGNOFF PASS for `leaves` and `column`. The two CI runs before it gave the same figure in every row; in the first of them `leaves` failed only its planted layout fault, whose patch had not been moved to a changed line of the layout script. "Where" is the corner (and Monte Carlo sample) of the worst figure. "Least" and "Greatest" span every corner and sample run for the row.
+The figures below come from the PDK's models with junction areas on every device. The four leaves of the column (`edram_cell`, `rbl_precharge`, `sense_amp`, `write_driver`) are simulated from their extracted layouts (Magic, capacitance only), and the row decoder, wordline drivers, control and registers from their schematics with estimated wire loads. The sign-off tool prints such rows as "met on the schematic", because some blocks are still schematics. The table is the `spec` table of the whole `signoff run signoff/edram.toml` in the last `.ci/run` on a clean clone on 2026-12-25, which exited 0, with SIGNOFF OPEN for `edram` (every failure on the pending list) and SIGNOFF PASS for `leaves` and `column`. Against the CI runs before it, whose decks had no bypass and a finer step grid in the retention benches, only the supply current moved (208.45 against 208.38 uA); every other row gave the same figure. "Where" is the corner (and Monte Carlo sample) of the worst figure. "Least" and "Greatest" span every corner and sample run for the row.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -39,7 +39,7 @@ The figures below come from the PDK's models with junction areas on every device
 | input offset of the sense amplifier, untrimmed, extracted latch once drawn | at most 15 | 9.8565 | mV | sf_hot, sigma of 30 samples | 7.2409 | 9.8565 | met, latch extracted |
 | both states read correctly after a 10 us hold with the write bitline at the opposite value and the wordlines idle | at most 0 | 0 | bits | ff_hot sample 1 | 0 | 0 | met, column leaves extracted |
 | as retention, after a 40 us hold | at most 0 | 0 | bits | ff_hot sample 1 | 0 | 0 | met, column leaves extracted (stretch) |
-| average supply current over the workload run, refresh running | at most 300 | 208.38 | uA | tt | 208.38 | 208.38 | met, column leaves extracted |
+| average supply current over the workload run, refresh running | at most 300 | 208.45 | uA | tt | 208.45 | 208.45 | met, column leaves extracted |
 | read access of the real-number model against the transistors | at most 15 |  | % |  |  |  | not built (pending) |
 | self-checking bench of the refresh sequencer around the macro model | at most 0 |  |  |  |  |  | not built (pending) |
 | outputs that are unknown after reset | at most 0 |  |  |  |  |  | not built (pending) |
@@ -143,21 +143,21 @@ Every bench drives its inputs through 500 ohm with 0.2 ns edges, CLK through 200
 
 ## CPU time
 
-Every deck records the CPU seconds of its own ngspice process with `benches/cpu_time.py` (`cpu_seconds.txt` in its run folder), and `python3 benches/cpu_table.py build/signoff/edram` sums them after a sign-off run. The table below was summed from the last CI run above, in which `signoff` ran its decks in parallel at a load of about eight on the machine's eight cores. The whole `.ci/run` took 26.6 minutes of wall time and 200.2 CPU minutes (11,835 s user and 176 s system, from `/usr/bin/time` around `.ci/run`). The two runs before it took 200.2 and 206.8.
+Every deck records the CPU seconds of its own ngspice process with `benches/cpu_time.py` (`cpu_seconds.txt` in its run folder), and `python3 benches/cpu_table.py build/signoff/edram` sums them after a sign-off run. The table below was summed from the last CI run above, in which `signoff` ran its decks in parallel at a load of about eight on the machine's eight cores. The whole `.ci/run` took 21.9 minutes of wall time and 163.0 CPU minutes (9,604 s user and 177 s system, from `/usr/bin/time` around `.ci/run`), within the 180 CPU minutes aimed for. The three runs before these decks took 200.2, 206.8 and 200.2.
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| checkerboard | 5 | 64.4 |
-| read_access | 5 | 11.1 |
-| refresh | 5 | 2.4 |
-| retention | 60 | 52.4 |
-| retention_40us | 30 | 31.3 |
-| sa_offset | 150 | 17.9 |
-| workload | 1 | 13.6 |
-| block benches of `leaves` and `column` | 25 | 0.3 |
-| total | 281 | 193.4 |
+| checkerboard | 5 | 54.7 |
+| read_access | 5 | 10.9 |
+| refresh | 5 | 3.6 |
+| retention | 60 | 37.1 |
+| retention_40us | 30 | 20.4 |
+| sa_offset | 150 | 17.3 |
+| workload | 1 | 11.6 |
+| block benches of `leaves` and `column` | 25 | 0.4 |
+| total | 281 | 156.0 |
 
-The rest of the 200.2 minutes is the planted refresh fault's five refresh runs, the tests, DRC, LVS and extraction. That is over the 180 CPU minutes aimed for. The checkerboard and the workload now run with a 0.2 ns step limit in place of 0.1 ns (`doc/notes/checkerboard_time_step.md`), which took about a quarter off a workload run at tt when measured side by side. These runs still gave more CPU than the run before the trims for the benches that did not change: retention rose from 43.1 to 52 to 55 minutes and retention_40us from 27.2 to 31 to 35, with the same decks. Two retention samples at ff_hot, run side by side, took 66 to 70 s with the old sense amplifier and 62 s with the new one, so the redraw did not slow them; the same decks' median sample took 42 s in the earlier CI run and 52 s in these, so the CPU time of a run moves by about a fifth with the machine's load. The budget is not shown to hold. The hold of a retention sample is cheap (about 530 of its 3400 time points, with a 20 ns step limit), and most of a sample's time goes into its eight write and eight read cycles.
+The rest of the 163.0 minutes is the planted refresh fault's five refresh runs, the tests, DRC, LVS and extraction. The savings came from the solver's time steps and options, with no row, corner or sample dropped. The retention benches hold their step down through each read with a grid of corners 0.25 ns apart (0.1 ns before) and run the hold with a 500 ns step limit (20 ns before), which took a sample from about 3,400 time points (4,900 for the 40 us hold) to about 2,100 (`doc/notes/retention_hold_step.md`). The checkerboard and the workload run with a 0.2 ns step limit and ngspice's bypass option (`doc/notes/checkerboard_time_step.md`). The CPU time of the same deck moves by about a fifth with the machine's load, so a figure near the budget should be read with that spread.
 
 ## Documents
 
