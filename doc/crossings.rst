@@ -23,7 +23,7 @@ which runs ``signoff sim crossings/edram.toml read_access refresh sa_offset rete
    * - ss_cold_high_vdd
      - ss, 1.98 V, -40 C
      - 3.07
-     - 205.1
+     - 201.7
      - 1.086
      - 0
      - 0
@@ -31,7 +31,7 @@ which runs ``signoff sim crossings/edram.toml read_access refresh sa_offset rete
    * - ff_hot_low_vdd
      - ff, 1.62 V, 85 C
      - 3.41
-     - 241.2
+     - 238.6
      - 0.899
      - 0
      - 0
@@ -39,36 +39,36 @@ which runs ``signoff sim crossings/edram.toml read_access refresh sa_offset rete
    * - fs_hot_low_vdd
      - fs, 1.62 V, 85 C
      - 3.99
-     - 239.1
-     - 0.814
+     - 236.5
+     - 0.815
      - 0
      - 0
      - 16.2 to 18.1
    * - sf_cold_low_vdd
      - sf, 1.62 V, -40 C
-     - 4.40
-     - 241.4
+     - 4.39
+     - 238.9
      - 0.856
      - 0
      - 0
      - 14.3 to 25.3
    * - ss_cold_passives_low
      - ss, 1.62 V, -40 C, resistors and capacitors low
-     - 4.95
-     - 242.1
+     - 4.94
+     - 239.5
      - 0.774
      - 0
      - 0
      - 14.5 to 18.5
    * - ff_hot_passives_high
      - ff, 1.98 V, 85 C, resistors and capacitors high
-     - 2.46
-     - 217.4
+     - 2.45
+     - 214.4
      - 1.206
      - 0
      - 0
      - 27.2 to 31.2
 
-Every block worked at every crossing, and every figure that was measured meets its row. The mismatch samples of read_access and refresh stayed inside the same limits (worst margin 199 mV at ss_cold_high_vdd), except one read_access sample at ss_cold_passives_low, whose ngspice run was killed when the machine ran out of memory under other runs; that sample was not run again.
+Every block worked at every crossing, and every figure that was measured meets its row. The mismatch samples stayed inside the same limits: the worst read margin was 198.2 mV (ss_cold_high_vdd) and the longest access 5.10 ns (ss_cold_passives_low), every refresh and retention sample read every bit, and every offset threshold lies inside the bench's ramp of plus and minus 100 mV. Three samples give no useful sigma, so the offset row itself is judged at the five corners of the specification in CI.
 
-The sense-amplifier offset column was run again after the input pair of the drawn latch was redrawn (``doc/notes/sense_amp_layout_offset.md``), with ``signoff sim crossings/edram.toml sa_offset --corner <the six crossings> --samples 3 -j 4``. Every threshold lies inside the bench's ramp of plus and minus 100 mV. The other columns come from the run before that change; the redrawn latch was not run there again. Three samples give no useful sigma, so the offset row itself is judged at the five corners of the specification in CI.
+Every column comes from one run on 2026-12-25, after the input pair of the drawn latch was redrawn (``doc/notes/sense_amp_layout_offset.md``) and with the retention benches' 0.25 ns grid and 500 ns hold step (``doc/notes/retention_hold_step.md``). It was started with the command of ``make crossings`` at six jobs in place of two, ``signoff sim crossings/edram.toml read_access refresh sa_offset retention --corner <the six crossings> --samples 3 -j 6 --out build/crossings_new``, and exited 0 with all 84 runs finished. Against the run before the redraw, the read margins came out about 3 mV lower at every crossing and the access times within 0.01 ns.
