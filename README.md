@@ -143,7 +143,7 @@ Every bench drives its inputs through 500 ohm with 0.2 ns edges, CLK through 200
 
 ## CPU time
 
-Every deck records the CPU seconds of its own ngspice process with `benches/cpu_time.py` (`cpu_seconds.txt` in its run folder), and `python3 benches/cpu_table.py build/signoff/edram` sums them after a sign-off run. The table below was summed from the last CI run above, in which `signoff` ran its decks in parallel at a load of about eight on the machine's eight cores. The whole `.ci/run` took 21.9 minutes of wall time and 163.0 CPU minutes (9,604 s user and 177 s system, from `/usr/bin/time` around `.ci/run`), within the 180 CPU minutes aimed for. The three runs before these decks took 200.2, 206.8 and 200.2.
+Every deck records the CPU seconds of its own ngspice process with `benches/cpu_time.py` (`cpu_seconds.txt` in its run folder), and `python3 benches/cpu_table.py build/signoff/edram` sums them after a sign-off run. The table below was summed from the last CI run above, in which `signoff` ran its decks in parallel at a load of about eight on the machine's eight cores. The whole `.ci/run` took 21.9 minutes of wall time and 163.0 CPU minutes (9,604 s user and 177 s system, from `/usr/bin/time` around `.ci/run`), within the 180 CPU minutes aimed for. A second clean-clone run after it, in which only documents had changed, gave the same figures in 154.8 CPU minutes and 21.2 minutes of wall time. The three runs before these decks took 200.2, 206.8 and 200.2.
 
 | bench | runs | CPU minutes |
 |---|---|---|
