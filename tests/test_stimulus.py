@@ -287,7 +287,6 @@ def test_include_clock_low_through_hold():
         assert level(clock, t) == 0
 
 
-
 def grid_corners(text):
     lines = text.splitlines()
     start = next(k for k, line in enumerate(lines) if line.startswith("vgrid grid 0 pwl(0 0"))
@@ -314,6 +313,7 @@ def test_grid_spans_each_read_at_a_quarter_nanosecond(bench):
 @pytest.mark.parametrize("bench", ["checkerboard", "workload", "read_access", "refresh"])
 def test_no_grid_outside_the_hold_benches(bench):
     assert "vgrid" not in stimulus.include_text(bench)
+
 
 # committed includes
 
