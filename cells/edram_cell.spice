@@ -1,4 +1,4 @@
-.subckt edram_cell wwl rwl wbl rbl vss
+.subckt edram_cell wwl rwl wbl rbl vdd vss
 * storage
 xmw wbl wwl sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ standard vt and long l cut subthreshold and dibl leakage off sn
 xcs vss sn sky130_fd_pr__cap_mim_m3_1 w=3 l=3   $ about 22 fF, holds wordline coupling on sn under 30 mV

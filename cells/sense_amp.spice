@@ -1,4 +1,4 @@
-.subckt sense_amp sae qen inp inn dsa q vdd vss
+.subckt sense_amp sae qen inp inn dsa q wbl vdd vss
 * preamp
 xm1 fp inp tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ input pair, its area sets most of the offset
 xm2 fn inn tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ matched to xm1

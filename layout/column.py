@@ -228,12 +228,10 @@ def draw_edram_cell(lib):
 
     for name in ("vss", "wbl", "rbl", "vdd"):
         track(cell, name, 0.0, CELL_HEIGHT)
+        label(cell, "met2", name, sum(TRACKS[name]) / 2, 0.2)
 
     label(cell, "met1", "rwl", 0.3, rwl_y)
     label(cell, "met1", "wwl", 0.3, wwl_y)
-    label(cell, "met2", "wbl", wbl_x, 0.2)
-    label(cell, "met2", "rbl", rbl_x, 0.2)
-    label(cell, "met2", "vss", vss_x, 0.2)
     label(cell, "met4", "vss", 2.3, 0.4)
     label(cell, "met3", "sn", sn_x, via_y)
     return cell
@@ -263,13 +261,22 @@ def draw_rbl_precharge(lib):
     box(cell, "tap", vdd_x - 0.21, y0, vdd_x + 0.21, y0 + 0.42)
     stack(cell, vdd_x, y0 + 0.21, "tap", "met1")
 
+    # The block has no nmos, but a p tap under the vss track keeps its substrate from
+    # extracting as a net of its own.
+    vss_x = sum(TRACKS["vss"]) / 2
+    box(cell, "tap", vss_x - 0.21, y0, vss_x + 0.21, y0 + 0.42)
+    stack(cell, vss_x, y0 + 0.21, "tap", "met2")
+    track(cell, "vss", 0.0, y0 + 0.4)
+
     # implants and well
     box(cell, "psdm", x0 - 0.125, y0 - 0.125, x0 + 0.855, y0 + width + 0.125)
     box(cell, "nsdm", vdd_x - 0.335, y0 - 0.125, vdd_x + 0.335, y0 + 0.545)
+    box(cell, "psdm", vss_x - 0.335, y0 - 0.125, vss_x + 0.335, y0 + 0.545)
     box(cell, "nwell", x0 - 0.18, y0 - 0.26, COLUMN_WIDTH, pad_y)
 
     label(cell, "met2", "rbl", sum(TRACKS["rbl"]) / 2, 0.2)
     label(cell, "met2", "vdd", vdd_x, 0.2)
+    label(cell, "met2", "vss", vss_x, 0.2)
     return cell
 
 
@@ -777,9 +784,8 @@ def draw_sense_amp(lib):
     b.finish(height)
     for name in ("vss", "wbl", "vdd"):
         track(cell, name, 0, height)
+        label(cell, "met2", name, sum(TRACKS[name]) / 2, height - 0.2)
     label(cell, "met2", "inp", rbl_x, height - 0.2)
-    label(cell, "met2", "vss", vss_x, height - 0.2)
-    label(cell, "met2", "vdd", vdd_x, height - 0.2)
     label(cell, "met2", "dsa", dsa_x, 0.2)
     return cell
 
@@ -1144,7 +1150,7 @@ def draw_edram_column(lib, leaves):
     # the cells' met4 sheet comes down to the vss track here
     vss_x = sum(TRACKS["vss"]) / 2
     strap_y = y + STRAP_HEIGHT - 0.4
-    track(column, "vss", y, strap_y + 0.2)
+    track(column, "vss", y, y + STRAP_HEIGHT)
     track(column, "vdd", y, y + STRAP_HEIGHT)
     track(column, "rbl", y, y + STRAP_HEIGHT)
     box(column, "met4", 0.0, y, COLUMN_WIDTH, strap_y + 0.25)

@@ -26,7 +26,7 @@ STEP_MV = 1000 * 2 * deck_param("span") / deck_param("steps")
 # capacitance so that it takes the whole level. hysteresis moves its threshold by
 # half the amount either way, depending on the decision held at the output.
 STAND_IN = """
-.subckt sense_amp sae qen inp inn dsa q vdd vss
+.subckt sense_amp sae qen inp inn dsa q wbl vdd vss
 bthreshold thr vss v = {offset} + {hysteresis}*(u(v(hold) - v(vdd)/2) - 0.5)
 bcompare cmp vss v = v(vdd)*u({polarity}*(v(thr) - (v(inp) - v(inn))))
 smaster cmp master vdd sae sample_switch

@@ -12,7 +12,7 @@ rrwl rwl_src rwl 500
 
 * read bitline held at the precharge level, so i(vrbl) is the cell current
 vrbl rbl 0 {vdd}
-xdut wwl rwl wbl rbl 0 edram_cell
+xdut wwl rwl wbl rbl vdd 0 edram_cell
 
 .control
 set num_threads=1

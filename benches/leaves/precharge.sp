@@ -6,7 +6,7 @@ vpre pre_src 0 pwl(0 {vdd} 1n {vdd} 1.2n 0)
 rpre pre_src pre_b 500
 
 * bitline of 16 cells and the latch input, left at 0 V by a read of 1s
-xdut pre_b rbl vdd rbl_precharge
+xdut pre_b rbl vdd 0 rbl_precharge
 crbl rbl 0 40f
 .ic v(rbl)=0
 

@@ -10,12 +10,14 @@ rqen qen_src qen 1k
 vinp inp_src 0 pwl(0 {vref-0.1} 3.8n {vref-0.1} 4n {vref+0.1} 8.8n {vref+0.1} 9n {vref-0.1})
 rinp inp_src inp 10k
 cinp inp 0 40f
-xpre vdd inp vdd rbl_precharge
+xpre vdd inp vdd 0 rbl_precharge
 vinn inn_src 0 {vref}
 rinn inn_src inn 1k
 xcref 0 inn sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 
-xsa sae qen inp inn dsa q vdd 0 sense_amp
+* write bitline, held by the idle write driver
+vwbl wbl 0 0
+xsa sae qen inp inn dsa q wbl vdd 0 sense_amp
 
 * next stages: write driver select on dsa, q wire and buffer input
 xdl1 dsa_load dsa 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
