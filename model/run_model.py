@@ -120,6 +120,7 @@ def parse_results(text, ops):
         raise ModelError(f"{len(body)} results lines for {len(sensing)} reads and refreshes")
 
     records = []
+    read_before = False
     for line, (k, op) in zip(body, sensing):
         match = LINE.fullmatch(line)
         if not match:
@@ -127,14 +128,17 @@ def parse_results(text, ops):
         where = f"cycle {k}"
         if (int(match["cycle"]), match["kind"], int(match["row"])) != (k, op.kind, op.row):
             raise ModelError(f"{where}: results line is for another operation: {line!r}")
+        # q is unknown from power-up to the first user read, and a refresh before it does not load q
         for name in ("q", "sensed"):
-            if re.search(r"[xzXZ]", match[name]):
+            unknown = re.search(r"[xzXZ]", match[name])
+            if unknown and (name == "sensed" or read_before or op.kind == "read"):
                 raise ModelError(f"{where}: unknown value on {name}: {match[name]}")
+        read_before = read_before or op.kind == "read"
         records.append({
             "cycle": k,
             "kind": op.kind,
             "row": op.row,
-            "q": int(match["q"], 2),
+            "q": int(match["q"], 2) if read_before else None,
             "sensed": int(match["sensed"], 2),
             "rbl_v": numbers(match["rbl"], where, blanks=False),
             "q_ns": numbers(match["q_ns"], where, blanks=True),
@@ -155,7 +159,7 @@ def q_hold_errors(records, ops):
     _, held = stimulus.expected(ops)
     errors = 0
     for record in records:
-        if record["kind"] == "refresh" and held[record["cycle"]] is not None:
+        if record["kind"] == "refresh" and record["q"] is not None:
             errors += bin(record["q"] ^ held[record["cycle"]]).count("1")
     return errors
 
