@@ -223,9 +223,12 @@ def retention_run(program, workdir):
     result = {"retention_cpu_s": cpu_s}
     last = None
     for checkpoint_us, cycles in groups:
-        if any(records[k]["q"] != sensed[k] for k in cycles):
+        wrong = [(records[k]["row"], bit) for k in cycles for bit in range(WIDTH)
+                 if (records[k]["q"] ^ sensed[k]) >> bit & 1]
+        if wrong:
             # a bit wrong at the first checkpoint holds for no checkpoint at all
             result["retention_us"] = 0.0 if last is None else last
+            result["retention_fail_row"], result["retention_fail_bit"] = wrong[0]
             return result
         last = checkpoint_us
     result["retention_reached_us"] = last

@@ -123,8 +123,12 @@ def test_access_waits_for_qen():
         assert figures["access_ns"] == pytest.approx(3.0 + QEN_Q_NS, abs=TIME_NS), name
 
 
-def test_read_access_sequence():
-    figures = run_model.run(base_params(), CASES / "read_access", stimulus.read_access_ops(), retention=False)
+@pytest.mark.parametrize("wwl_close_ns", [0.4, 2.0])
+def test_read_access_sequence(wwl_close_ns):
+    params = base_params()
+    params["t_wwl_close_ns"] = wwl_close_ns
+    figures = run_model.run(params, CASES / f"read_access_{wwl_close_ns:g}", stimulus.read_access_ops(),
+                            retention=False)
     assert figures["bit_errors"] == 0
     assert figures["q_hold_errors"] == 0
     assert figures["access_ns"] == pytest.approx(decision_ns("zero", 0.3), abs=TIME_NS)
@@ -146,6 +150,7 @@ def test_falling_one_fails_after_the_leakage_time():
     assert "retention_reached_us" not in figures
     assert want_us / run_model.CHECKPOINT_RATIO <= figures["retention_us"] * 1.001
     assert figures["retention_us"] <= want_us * 1.001
+    assert (figures["retention_fail_row"], figures["retention_fail_bit"]) == (0, 0)
     assert figures["retention_cpu_s"] > 0
 
 
@@ -155,6 +160,19 @@ def test_rising_zero_fails_after_the_leakage_time():
     assert "retention_reached_us" not in figures
     assert want_us / run_model.CHECKPOINT_RATIO <= figures["retention_us"] * 1.001
     assert figures["retention_us"] <= want_us * 1.001
+    assert (figures["retention_fail_row"], figures["retention_fail_bit"]) == (0, 1)
+
+
+def test_leakage_follows_each_wbl_level():
+    # row 0 leaks only while the write of row 1 holds every wbl low
+    hold_us = 100.0
+    ops = [Op("write", 0, stimulus.ALL_ONES), Op("write", 1, 0), run_model.Hold(hold_us * 1e3),
+           Op("write", 2, stimulus.ALL_ONES), run_model.Hold(2 * hold_us * 1e3), Op("read", 0)]
+    records, _ = sense(graded_params(LEAK_PA, 0.0), "wbl_history", ops)
+    low_us = hold_us + 2 * stimulus.PERIOD_NS / 1e3
+    level = V_ONE - LEAK_PA / C_SN_FF * 1e-3 * low_us
+    want = VDD - 20.0 * (level - 0.4) * (SAE_NS - RWL_NS) / C_RBL_FF
+    assert records[0]["rbl_v"] == pytest.approx([want] * 16, abs=2e-5)
 
 
 def test_no_leakage_reaches_the_last_checkpoint():
