@@ -20,7 +20,7 @@ module edram_model (
   localparam real leak_step_v = 0.001;
   localparam integer leak_step_limit = 4000;
 
-  // units: ua / ff is v / ns, pa / ff is 1e-6 v / ns
+  // slopes in v / ns from currents over capacitances
   localparam real ua_per_ff = 1.0;
   localparam real pa_per_ff = 1e-6;
 
@@ -45,7 +45,6 @@ module edram_model (
 
   // last sensing, kept for the bench
   real rbl_at_sae [0:columns-1];
-  real q_ns [0:columns-1];
   logic [columns-1:0] sensed;
 
   integer row, column;
@@ -74,9 +73,8 @@ module edram_model (
     magnitude = x < 0.0 ? -x : x;
   endfunction
 
-  // table lookups hold the end values outside the characterised range
-
-  // read current along rbl at one node level, the first half of the bilinear lookup
+  // table lookups hold the end values outside the characterised range, and the read current
+  // is interpolated first along the node level, then along rbl
   real read_ua_along [0:read_rbl_points-1];
 
   task read_ua_at_sn(input real v_sn);
@@ -144,7 +142,7 @@ module edram_model (
   // read bitlines from rwl to sae, then the latch and the q register
   task sense(input logic user, input logic [3:0] r);
     integer c, j, k, n, steps, shared;
-    real step, v_rbl, w, current, dv, decide_ns;
+    real step, v_rbl, w, current, dv, decide_ns, q_ns;
     logic one;
 
     #(t_rwl_ns);
@@ -187,8 +185,8 @@ module edram_model (
                       : t0_zero_ns + tau_zero_ns * $ln(characterised_vdd / dv);
       sensed[c] = one;
 
-      q_ns[c] = larger(t_sae_ns + decide_ns + t_dsa_q_ns, t_qen_ns + t_qen_q_ns);
-      if (user) q[c] <= #(edge_ns + q_ns[c] - $realtime) one;
+      q_ns = larger(t_sae_ns + decide_ns + t_dsa_q_ns, t_qen_ns + t_qen_q_ns);
+      if (user) q[c] <= #(edge_ns + q_ns - $realtime) one;
     end
   endtask
 

@@ -33,7 +33,7 @@ module model_tb;
   task automatic next_op;
     fields = $fscanf(ops_file, "%s %d %d %f\n", next_kind, next_row, next_word, next_hold_ns);
     more = fields == 4;
-    if (!more && !$feof(ops_file)) $fatal(1, "unreadable operation after cycle %0d", cycle);
+    if (!more && fields != -1) $fatal(1, "unreadable operation after cycle %0d", cycle);
   endtask
 
   task automatic apply_op;

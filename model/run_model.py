@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import json
+import os
 import pathlib
 import re
 import resource
@@ -16,8 +17,8 @@ import stimulus  # noqa: E402
 
 SOURCES = [HERE / "edram_model.sv", HERE / "model_tb.sv"]
 INCLUDE = "edram_params.svh"
-IVERILOG = "/usr/local/bin/iverilog"
-VVP = "/usr/local/bin/vvp"
+IVERILOG = os.environ.get("IVERILOG", "iverilog")
+VVP = os.environ.get("VVP", "vvp")
 WIDTH = 16
 
 # checkpoints of the retention run: 1 us growing by 10% a step, the last near 100 ms
@@ -66,6 +67,7 @@ def compile_model(workdir, params, sources=SOURCES):
     workdir = pathlib.Path(workdir)
     edram_params.write_params(workdir / INCLUDE, params)
     program = workdir / "edram_model.vvp"
+    program.unlink(missing_ok=True)
     result = subprocess.run(
         [IVERILOG, "-g2012", "-I", str(workdir), "-s", "model_tb", "-o", str(program), *map(str, sources)],
         capture_output=True, text=True)
