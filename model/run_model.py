@@ -238,7 +238,7 @@ def retention_run(program, workdir):
 
 
 def run(params, workdir, ops, retention=True, hold_ns=0.0):
-    workdir = pathlib.Path(workdir)
+    workdir = pathlib.Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     values = edram_params.checked(params)
     program = compile_model(workdir, params)
