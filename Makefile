@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/edram.toml
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all setup build layout stimulus tables test workload signoff crossings vref-sweep plots clean
+.PHONY: all setup build layout stimulus tables test workload signoff model-records crossings vref-sweep plots clean
 
 all: build
 
@@ -30,7 +30,17 @@ workload: layout
 	signoff sim $(CONFIG) workload --corner tt
 
 signoff: setup build
-	signoff run $(CONFIG)
+	status=0; for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue ;; esac; \
+		signoff run $$config || status=1; \
+	done; exit $$status
+
+# retention of the model to failure against temperature at 1.98 V, outside CI; 85 C is the sign-off's own hot corners.
+# results go to doc/design_notes.rst
+MODEL_TEMPS := -40,0,27,55,85
+
+model-records: setup layout
+	-signoff sim $(CONFIG) model --corner ff_hot,sf_hot --at temp=$(MODEL_TEMPS) -j 2 --out build/model_records
 
 # crossings of supply and temperature, outside CI; results go to doc/crossings.rst
 CROSSINGS := ss_cold_high_vdd,ff_hot_low_vdd,fs_hot_low_vdd,sf_cold_low_vdd,ss_cold_passives_low,ff_hot_passives_high
