@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/edram.toml
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all setup build layout stimulus tables test workload signoff crossings vref-sweep plots clean
+.PHONY: all setup build layout stimulus tables test workload signoff crossings vref-sweep setup-hold plots clean
 
 all: build
 
@@ -42,6 +42,10 @@ crossings: setup layout
 vref-sweep: setup layout
 	-signoff sim $(CONFIG) read_access --corner ff_hot --at vref=1.68,1.76,1.82,1.86,1.90 --out build/vref_sweep/ff_hot
 	-signoff sim $(CONFIG) read_access --corner ss_cold --at vref=1.32,1.40,1.46,1.50,1.54 --out build/vref_sweep/ss_cold
+
+# setup and hold of every input against CLK on the whole core, outside CI; results go to doc/design_notes.rst
+setup-hold: setup layout
+	signoff sim records/edram.toml setup_hold --corner ss_cold,ff_hot -j 2 --out build/setup_hold
 
 plots: layout
 	$(PYTHON_EXE) doc/plots/layout.py build/layout doc/plots

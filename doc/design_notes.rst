@@ -157,6 +157,45 @@ Smallest margin that reads
 
 So the macro still reads with 7.0 mV of margin at ff_hot and 21.1 mV at ss_cold, the last points of the sweep; no point of the sweep misread, so the margin at which it fails was not found. The read path's margin at SAE is not the offset bench's threshold: VREF here sits 80 mV below the supply, where the input pair works at another common mode than in the offset bench, and the bitline keeps moving after SAE. The first drawn latch, with dummies tied to fp, misread a 0 at VREF 1.86 V at ff_hot and 1.54 V at ss_cold, and read at 85.6 and 63.6 mV.
 
+Input setup and hold
+--------------------
+
+CE, WE, REF, A[3:0] and D[15:0] are each captured by a master-slave register on clkr, four inverters behind CLK. ``make setup-hold`` measures their setup and hold times against CLK on the whole transistor core with the drawn leaves extracted, as in the other whole-core benches, with ``signoff sim records/edram.toml setup_hold --corner ss_cold,ff_hot -j 2 --out build/setup_hold``. The inputs are driven through 500 Ohm with 0.2 ns edges and CLK through 200 Ohm, as in the memory benches. Each register must hold the new value after a setup edge and the old one after a hold edge by the end of the cycle, with no crossing of mid-supply beyond that change. ``benches/setup_hold.py`` bisects every pin at once, for a rising and a falling input, over 8 steps from +/-3 ns, so each figure is the passing side of a 0.023 ns bracket. Times are taken between the mid-supply crossings at the pins, and a negative setup means the input may still change after CLK rises.
+
+.. list-table:: Setup and hold against the rising edge of CLK (ns)
+   :header-rows: 1
+
+   * - Pins
+     - Setup, ss_cold
+     - Setup, ff_hot
+     - Hold, ss_cold
+     - Hold, ff_hot
+     - Setup for the SDC
+     - Hold for the SDC
+   * - CE, WE, REF
+     - -0.305
+     - -0.141
+     - 0.399
+     - 0.188
+     - -0.141
+     - 0.399
+   * - A[3:0]
+     - -0.305
+     - -0.141
+     - 0.399
+     - 0.188
+     - -0.141
+     - 0.399
+   * - D[15:0]
+     - -0.305
+     - -0.141
+     - 0.399
+     - 0.188
+     - -0.141
+     - 0.399
+
+Every pin passed and failed at the same offsets in every step, since all 23 registers are the same flop on the same clkr and every pin sees the same driver and load, so the D row stands for each bit. The SDC takes the larger value of the two corners. Hold is worst at ss_cold, where the insertion delay of clkr is longest, and setup is worst at ff_hot. Each corner took about 940 CPU seconds of ngspice in ten runs.
+
 Known limits of this cut
 ------------------------
 
@@ -167,4 +206,4 @@ When SAE fires on a read 0, RBL floats at VDD and dips by about 300 mV as the la
 Refresh sequencer
 -----------------
 
-The refresh sequencer is not built yet. It will sit between the user and the core on the same clock, mark every fifteenth cycle as a refresh cycle with REF set and A taken from a 4-bit row pointer, hold the user's request for that cycle with READY low, and step the pointer. Three rules bind it. Its gate netlist runs together with the transistor core in the whole-core benches at every corner, so that the logic that acts during the run is simulated, and its current is counted in the workload's supply current. Its outputs are constrained by the core's setup and hold times at CE, WE, REF, A and D, measured from CLK on the transistor core at the slow and fast corners. Because the core's registers are clocked four inverters behind CLK, the hold time is positive and must be met by every sequencer output at ff_hot.
+The refresh sequencer is not built yet. It will sit between the user and the core on the same clock, mark every fifteenth cycle as a refresh cycle with REF set and A taken from a 4-bit row pointer, hold the user's request for that cycle with READY low, and step the pointer. Three rules bind it. Its gate netlist runs together with the transistor core in the whole-core benches at every corner, so that the logic that acts during the run is simulated, and its current is counted in the workload's supply current. Its outputs are constrained by the core's setup and hold times at CE, WE, REF, A and D, measured from CLK on the transistor core at the slow and fast corners. Because the core's registers are clocked four inverters behind CLK, the hold time is positive, 0.399 ns at ss_cold and 0.188 ns at ff_hot (see Input setup and hold), and every sequencer output must meet it at both corners.
