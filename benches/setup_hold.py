@@ -52,13 +52,13 @@ def change_ns(trial, offset_ns):
     return edge_ns(trial.cycle) + sign * offset_ns
 
 
-def levels_before(trial):
+def level_before(trial):
     return 0 if trial.edge == "rise" else 1
 
 
 def wanted(trial):
     """The value the register must hold after the edge: the new one for setup, the old one for hold."""
-    new = 1 - levels_before(trial)
+    new = 1 - level_before(trial)
     return new if trial.kind == "setup" else 1 - new
 
 
@@ -138,7 +138,7 @@ def pin_points(offsets):
     points = [(0.0, 0)]
     for trial in TRIALS:
         middle = change_ns(trial, offsets[trial])
-        level = 1 - levels_before(trial)
+        level = 1 - level_before(trial)
         points += [(middle - EDGE_NS / 2, 1 - level), (middle + EDGE_NS / 2, level)]
     return points
 

@@ -150,7 +150,7 @@ def test_each_test_moves_the_data_on_its_own_side_of_the_edge():
     assert setup_hold.change_ns(Trial("setup", "rise", 1), 0.3) == pytest.approx(29.7)
     assert setup_hold.change_ns(Trial("hold", "fall", 2), 0.3) == pytest.approx(50.3)
     assert [setup_hold.wanted(test) for test in setup_hold.TRIALS] == [1, 1, 0, 0]
-    assert [setup_hold.levels_before(test) for test in setup_hold.TRIALS] == [0, 1, 0, 1]
+    assert [setup_hold.level_before(test) for test in setup_hold.TRIALS] == [0, 1, 0, 1]
 
 
 def test_pin_points_cross_at_the_offsets():
