@@ -126,6 +126,8 @@ A cell that held a 1 keeps the node between MR and MS at 0 V. When it is rewritt
      - 16.7
      - 221.2
 
+The charge shared does not lengthen the access time, since the latch has decided before QEN rises, and rows 0, 5 and 15 are read at the same time after a rewrite at ss_cold (``doc/notes/read_access_worst_row.md``).
+
 Smallest margin that reads
 --------------------------
 
