@@ -134,7 +134,7 @@ def pwl(points):
 
 
 def pin_points(offsets):
-    """Source corners of one pin for the offsets of its four tests, starting low."""
+    """Source corners of one pin for the offsets of its four trials, starting low."""
     points = [(0.0, 0)]
     for trial in TRIALS:
         middle = change_ns(trial, offsets[trial])
@@ -178,9 +178,10 @@ def deck_text(offsets, header, netlist):
         lines.append(f"rin_{pin} {pin}_src {pin} {stimulus.SOURCE_OHMS}")
     lines.append("")
 
-    d = " ".join(f"d{bit}" for bit in range(16))
-    q = " ".join(f"q{bit}" for bit in range(16))
-    lines.append(f"xcore clk ce we ref a0 a1 a2 a3 {d} {q} vref vdd 0 edram_core")
+    # core and the next stage on every q
+    data = " ".join(f"d{bit}" for bit in range(16))
+    outputs = " ".join(f"q{bit}" for bit in range(16))
+    lines.append(f"xcore clk ce we ref a0 a1 a2 a3 {data} {outputs} vref vdd 0 edram_core")
     lines += [f"xload{bit} q{bit} vdd 0 bench_load" for bit in range(16)]
     saved = " ".join(probes())
     lines += ["", ".control", "set num_threads=1", f"save {saved}", f"tran 0.1n {stop_ns():.1f}n",
