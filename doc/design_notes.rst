@@ -198,6 +198,103 @@ CE, WE, REF, A[3:0] and D[15:0] are each captured by a master-slave register on 
 
 Every pin passed and failed at the same offsets in every step, since all 23 registers are the same flop on the same clkr and every pin sees the same driver and load, so the D row stands for each bit. The SDC takes the larger value of the two corners. Hold is worst at ss_cold, where the insertion delay of clkr is longest, and setup is worst at ff_hot. Each corner took about 940 CPU seconds of ngspice in ten runs.
 
+Real-number model
+-----------------
+
+``model/edram_model.sv`` is the macro with the pins of ``edram_core``, written as its equations. Each storage node is a real. A write sets it to the written level of its data when WWL closes, and between accesses it leaks toward its write bitline at dV/dt = I_leak(V, WBL) / C_SN, with I_leak interpolated from the leakage table at the node's present level. A read integrates dV_RBL/dt = -I_read(V_SN, V_RBL) / C_RBL from RWL's rise to SAE. The latch then compares RBL with VREF and decides in t0 + tau ln(VDD / abs(V_RBL - VREF)), with t0 and tau for each polarity, and Q follows in a user read at the later of the decision plus the DSA-to-Q delay and QEN plus the QEN-to-Q delay. A bit whose node has moved so far that its read no longer crosses VREF reads wrong, so retention comes out of a run. ``model/run_model.py`` compiles the model with its parameters in Icarus and runs it on the operations of a bench (``model/model_tb.sv``), and ``model/edram_params.py`` writes the parameter include.
+
+Every parameter is simulated at the corner of the run by ``model/characterisation.py``, each from a block with its real load, on the extracted leaves and the schematics of the control blocks:
+
+.. list-table:: Model parameters and the block simulation that sets each
+   :header-rows: 1
+
+   * - Parameter
+     - Block simulation
+   * - t_rwl, t_sae, t_qen (CLK to RWL, SAE, QEN), t_wbl (CLK fall to WBL), t_wwl_close (CLK to WWL fall)
+     - timing_control, row_decoder and 16 wordline drivers, 16 cells on the row and on column 0's WBL, 16 data registers, write drivers, sense amplifiers and precharges as SAE's load; a write of 0, a read, a write of 1 and an idle cycle on row 15
+   * - v_one, v_zero
+     - the same deck, SN of the written cell 2 ns after the edge that closes each write; the write of 1 starts from the written 0
+   * - read current against SN and RBL
+     - the extracted cell with RWL high, SN forced, DC sweeps of SN (50 mV steps) and RBL (100 mV steps)
+   * - leakage against SN, WBL at 0 and at VDD
+     - the extracted cell with both wordlines at 0 and RBL at VDD, SN forced and swept, gmin lowered to 1e-15 S because the default 1 pA/V would swamp a current of picoamperes
+   * - C_SN
+     - the extracted cell charged by 3 uA, charge over the swing from v_zero to v_one
+   * - C_RBL
+     - an idle ``edram_column`` discharged by 20 uA, charge over the swing from VDD to VREF - 0.3 V
+   * - decision t0 and tau, DSA to Q, QEN to Q
+     - 16 idle columns sharing VREF through 1 kOhm and the core's 17 x 17 um MIM capacitor, RBL set 10 to 300 mV either side of VREF, one SAE edge with the slope of the timing deck, a fit over the right decisions; two columns open QEN 2 ns after SAE
+
+The command bench ``model`` in ``signoff/edram.toml`` does this at each corner, runs the model on read_access's operations and on a retention run, and prints ``access_ns``, ``margin_mv`` and ``retention_us``. The retention run writes 0x5555 into rows 0 to 14 and 0xAAAA into row 15, which leaves every write bitline opposite to the data of rows 0 to 14, stops the clock and reads every row at 122 checkpoints from 1 us, each 1.1 times the last, up to 102 ms. At tt the bench also runs read_access on the transistor core once and prints ``access_error_pct``. The bench writes no file that another reads, so a second bench that needs the parameters calls the characterisation code itself.
+
+From ``signoff sim signoff/edram.toml model --corner tt`` and the 85 C points of ``make model-records`` (the extracted leaves with the control blocks from their schematics):
+
+.. list-table:: Model parameters and figures at the corners of the model bench
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ff_hot
+     - sf_hot
+   * - t_rwl, t_sae, t_qen (ns)
+     - 1.162, 2.271, 2.896
+     - 0.854, 1.743, 2.249
+     - 0.973, 2.025, 2.563
+   * - v_one, v_zero (V)
+     - 0.995, -0.010
+     - 1.214, 0.011
+     - 1.227, 0.005
+   * - C_SN, C_RBL (fF)
+     - 32.9, 37.3
+     - 30.7, 36.2
+     - 33.9, 35.7
+   * - decision t0, tau for a 1 (ns)
+     - 0.275, 0.020
+     - 0.209, 0.016
+     - 0.231, 0.019
+   * - leakage of a written 1, WBL at 0 (pA)
+     - 0.09
+     - 4.4
+     - 8.6
+   * - model access (ns)
+     - 3.130
+     - 2.427
+     - 2.761
+   * - model retention (ms)
+     - over 102
+     - 4.39
+     - 2.73
+
+The model's read access at tt is 3.130 ns against 3.249 ns from read_access on the transistors in the same run, 3.7% under. Q of a read moves at QEN plus its output delay at every corner, because the latch has decided before QEN rises. The model's ``margin_mv`` is the distance of RBL from VREF at SAE from the cell's read current alone, close to the full 300 mV for a read 0. The transistor core loses 60 to 85 mV more of a read 0 to the latch's kickback and to charge shared from a rewritten cell, so read_access's ``rbl_margin_mv`` stays the sign-off figure of the margin. A stored 0 does not limit retention, because above about 50 mV its node leaks to the substrate faster than WBL at VDD charges it. A 1 fails when its node falls to about 0.57 V at ff_hot, where its read current no longer pulls RBL 300 mV down by SAE.
+
+Retention of the model against temperature at 1.98 V, from ``make model-records`` (``signoff sim signoff/edram.toml model --corner ff_hot,sf_hot --at temp=-40,0,27,55,85``); the 85 C points are the sign-off's own corners:
+
+.. list-table:: Model retention at 1.98 V (ms)
+   :header-rows: 1
+
+   * - Corner
+     - -40 C
+     - 0 C
+     - 27 C
+     - 55 C
+     - 85 C
+   * - ff_hot models
+     - over 102
+     - over 102
+     - over 102
+     - 20.2
+     - 4.39
+   * - sf_hot models
+     - over 102
+     - over 102
+     - 52.3
+     - 11.4
+     - 2.73
+
+"Over 102" means no bit failed by the last checkpoint. The datasheet states a retention of 1 ms at 1.98 V and 85 C, which leaves a factor of 2.7 at sf_hot, the worse of the two. The 10 us and 40 us holds of the retention benches are signed off on the transistors. The model of a retention run takes about 4 s of CPU.
+
+The planted fault ``tests/faults/sense_delay_stage_long.patch`` draws the first stage of the fixed sense delay with 5 um of length in place of 0.5 um. SAE then comes 3.6 ns later at tt and the model's read access is 6.71 ns, over the 6 ns of the row ``model_access``, while it stays under at ff_hot (4.80 ns) and sf_hot (5.51 ns) in a run of the patched copy at the three corners. model_agreement cannot see it, because the model follows the timing block.
+
 Known limits of this cut
 ------------------------
 

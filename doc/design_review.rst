@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the macro was reviewed before any circuit was drawn, by working concrete cases through it by hand from the PDK's model files and published device tables. No simulation was run for the review itself. The table keeps each finding with its failing case, its severity, the fix that went into the design and the run that now covers it. A second reading of the plan added S1 and S2, and a reading of the first cut of the circuit, run on patterns that are not the project's own, added C1 to C3.
+The plan of the macro was reviewed before any circuit was drawn, by working concrete cases through it by hand from the PDK's model files and published device tables. No simulation was run for the review itself. The table keeps each finding with its failing case, its severity, the fix that went into the design and the run that now covers it. A second reading of the plan added S1 and S2, and a reading of the first cut of the circuit, run on patterns that are not the project's own, added C1 to C3. A reading of the drawn column added D1 to D3, and a reading of the plan for the model and the refresh sequencer added M1 to M6, of which M1, M2 and M6 are answered here and M3 to M5 wait for the sequencer.
 
 .. list-table::
    :header-rows: 1
@@ -97,4 +97,33 @@ The plan of the macro was reviewed before any circuit was drawn, by working conc
      - low
      - Each leaf gives a reason once, on the first device of a repeated group, and leaves its copies bare.
      - reading of ``cells/``
-
+   * - D1
+     - A track that only crosses a leaf was no port of it, so each leaf's extraction left it floating. The cell's VDD track in met2 coupled 0.23 fF to SN and 0.15 fF to RBL, and the sense amplifier's WBL track 0.88 fF to fp, 0.28 fF to fn and 0.53 fF to QEN. The whole core held 256 floating islands where the column has a driven supply and bitline.
+     - low
+     - Every crossing track is a port of its leaf, in the layout's labels and in the schematic's ports: VDD on the cell, WBL on the sense amplifier, and VSS on the precharge, whose new substrate tap under the VSS track replaces the untied substrate. The column netlist and the leaf benches follow (``doc/notes/leaf_through_tracks.md``).
+     - LVS and the block benches of ``signoff/leaves.toml`` and ``signoff/column.toml``, with no extracted net outside the ports and device terminals; every row of ``signoff/edram.toml`` run again on the new extraction in CI
+   * - D2
+     - ``make signoff`` ran only the models configuration, so the drawn blocks' DRC, LVS and extracted rows were not in it.
+     - low
+     - ``make signoff`` runs every configuration in ``signoff/`` except the limits file, as CI does.
+     - reading of the Makefile
+   * - D3
+     - A memory-test pattern read row 15 straight after writing 0s over its 1s and took 5.07 ns at ss_cold, against the 4.94 ns that read_access reported as its worst.
+     - medium
+     - No row change. At read_access's solver settings the rewrite-and-read takes 4.926 ns at ss_cold on rows 0, 5 and 15 alike, whether row 15 held 1s or 0s before, so neither its place nor its history costs time. The 5.07 ns comes back on read_access's own rows with the checkerboard's 0.2 ns step limit and bypass (5.073 ns). read_access keeps rows 5 and 10, whose address change in both directions is the slowest seen (``doc/notes/read_access_worst_row.md``).
+     - read_access at every corner; the ss_cold runs of the note
+   * - M1
+     - A model fault planted in a drawn leaf's schematic moves nothing, because its extraction is what runs, and a slip that the model follows moves model and transistors together, so model_agreement cannot catch it.
+     - high
+     - The fault is a slip in ``timing_control``, which runs from its schematic: the first stage of the sense delay drawn 5 um long in place of 0.5 um. The model's read access at tt becomes 6.71 ns, over the 6 ns of the row ``model_access``, and stays under it at ff_hot and sf_hot.
+     - the fault entry ``sense_delay_stage_long`` in ``signoff/edram.toml``, run by CI
+   * - M2
+     - The model bench at three corners with a transistor read at each, the flow run twice and the sequencer's gates at five corners would take the whole run past 200 CPU minutes.
+     - high
+     - The model bench runs at tt, ff_hot and sf_hot, about 60 to 100 CPU seconds of block simulation each, and runs the transistor read at tt only (about 130 CPU seconds).
+     - the CPU table of the README, from the last CI run
+   * - M6
+     - The hold time was to be taken at ff_hot only, but the clock's insertion delay inside the macro is longest at ss_cold.
+     - low
+     - Setup and hold are measured at ss_cold and ff_hot, and the larger of the two corners is kept for each pin. Hold is 0.399 ns at ss_cold against 0.188 ns at ff_hot.
+     - the setup and hold table of the design notes, from ``make setup-hold``

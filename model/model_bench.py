@@ -8,7 +8,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
-import characterise  # noqa: E402
+import characterisation  # noqa: E402
 import memory_post  # noqa: E402
 import measure  # noqa: E402
 import run_model  # noqa: E402
@@ -30,15 +30,15 @@ def transistor_deck(corner):
 
 
 def transistor_access_ns(corner):
-    folder = characterise.spice(corner, "read_access", transistor_deck(corner))
+    folder = characterisation.spice(corner, "read_access", transistor_deck(corner))
     run = memory_post.Run("read_access", measure.read_waves(folder / "waves.txt"), corner.vdd)
     return run.access_ns()
 
 
 def main():
-    corner = characterise.Corner.from_env()
+    corner = characterisation.Corner.from_env()
     os.environ.setdefault("ROOT", str(ROOT))
-    params = characterise.characterise(corner)
+    params = characterisation.characterise(corner)
     (corner.folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
 
     result = run_model.run(params, corner.folder / "model", stimulus.read_access_ops(), retention=True)

@@ -2,7 +2,7 @@
 
 Hosgain is a 256-bit gain-cell eDRAM macro of 16 rows by 16 columns on SKY130, the sample buffer of a wearable biosignal chip. It reads or writes one 16-bit word in every 20 ns cycle at 50 MHz and delivers a read word within 6 ns of the rising clock edge, from 1.62 V to 1.98 V and -40 C to 85 C. The clock and the sense reference VREF come from the chip. The cell is a three-transistor gain cell with a 3 um by 3 um MIM storage capacitor, in which a long standard-threshold write device keeps leakage off the storage node and a wide, long low-threshold read device gives read current from a stored 1 that has lost a threshold.
 
-This cut of the design is the analog core on transistors, as hand-written SPICE, with one column drawn by a gdstk script: its cell, precharge, sense amplifier and write driver are extracted from their layouts and simulated so in every bench. The refresh sequencer and the real-number model are not built yet and stand in `signoff/pending`.
+This cut of the design is the analog core on transistors, as hand-written SPICE, with one column drawn by a gdstk script: its cell, precharge, sense amplifier and write driver are extracted from their layouts and simulated so in every bench. A real-number SystemVerilog model of the macro (`model/`) takes every parameter from simulations of single blocks at the corner of its run, and gives the macro's read access and retention in Icarus. The refresh sequencer is not built yet and stands in `signoff/pending`.
 
 ## Block diagram
 
@@ -78,18 +78,18 @@ The array of cells holds 45,800 bits per square millimetre (one bit in 21.85 um2
 
 ## Quick start
 
-The machine needs ngspice, Python 3.11 with NumPy, make and patch, and the project's sign-off command `signoff` on the PATH, with the SKY130 PDK under `$PDK_ROOT`. Each command below installs the Python packages it uses.
+The machine needs ngspice, Icarus Verilog (`iverilog` and `vvp`, version 12 or later for its SystemVerilog reals), Python 3.11 with NumPy, make and patch, and the project's sign-off command `signoff` on the PATH, with the SKY130 PDK under `$PDK_ROOT`. Each command below installs the Python packages it uses.
 
 | task | command |
 |---|---|
 | run the main job, the whole-core workload at the typical corner | `make workload` |
 | pass the tests | `make test` |
 
-`make setup` installs pytest and gdstk at pinned versions, and `make layout` draws the column (`make workload` runs it first, since the drawn leaves are simulated from their layouts). `make test` runs the tests of the project's own scripts (stimulus, measurement, characterisation). `make signoff` runs the whole sign-off, and `.ci/run` runs the tests and then `signoff run` on every configuration in `signoff/`. `make crossings` and `make vref-sweep` run outside CI.
+`make setup` installs pytest and gdstk at pinned versions, and `make layout` draws the column (`make workload` runs it first, since the drawn leaves are simulated from their layouts). `make test` runs the tests of the project's own scripts (stimulus, measurement, characterisation, the model and its runner, the setup and hold search). `make signoff` runs the whole sign-off, and `.ci/run` runs the tests and then `signoff run` on every configuration in `signoff/`. `make crossings`, `make vref-sweep`, `make setup-hold` (`records/edram.toml`) and `make model-records` run outside CI, and their results are recorded in the documents with the command that made them.
 
 ## Sign-off
 
-`signoff` is a tool that the project needs and does not contain. It judges three configurations: `signoff/leaves.toml` and `signoff/column.toml` hold the drawn blocks (DRC, LVS, extraction and one bench each), and `signoff/edram.toml` holds the macro. It judges the benches of `signoff/edram.toml` against the locked limits of the specification in `signoff/edram.limits.toml`, at the corners tt, ss_cold, ff_hot, fs_cold and sf_hot, with 30 fixed-seed mismatch samples where a row asks for them. Only a run whose last line is SIGNOFF PASS is signed off. A run whose last line is SIGNOFF OPEN has every failure listed in `signoff/pending`, which CI prints.
+`signoff` is a tool that the project needs and does not contain. It judges three configurations: `signoff/leaves.toml` and `signoff/column.toml` hold the drawn blocks (DRC, LVS, extraction and one bench each), and `signoff/edram.toml` holds the macro. It judges the benches of `signoff/edram.toml` (the transistor benches and the model bench) against the locked limits of the specification in `signoff/edram.limits.toml`, at the corners tt, ss_cold, ff_hot, fs_cold and sf_hot, with 30 fixed-seed mismatch samples where a row asks for them. Only a run whose last line is SIGNOFF PASS is signed off. A run whose last line is SIGNOFF OPEN has every failure listed in `signoff/pending`, which CI prints.
 
 ## Blocks
 
@@ -106,6 +106,7 @@ The machine needs ngspice, Python 3.11 with NumPy, make and patch, and the proje
 | `edram_column` | `netlist/edram_column.spice` | 16 cells, precharge, sense amplifier and write driver |
 | `edram_core` | `netlist/edram_core.spice` | the macro |
 | `edram_pair` | `netlist/edram_pair.spice` | the macro cut to two columns, for the retention and refresh benches |
+| `edram_model` | `model/edram_model.sv` | real-number model of the macro, its parameters written by `model/edram_params.py` from `model/characterisation.py` |
 
 ## Pins
 
@@ -121,7 +122,7 @@ The machine needs ngspice, Python 3.11 with NumPy, make and patch, and the proje
 | VREF | in | sense reference, VDD - 0.3 V |
 | VDD, VSS | supply | 1.62 V to 1.98 V |
 
-CE, WE, REF, A and D are captured at the rising edge of CLK by registers whose clock runs four inverters behind CLK. A read runs while CLK is high and a write, or the write-back of a refresh, while CLK is low. The inputs of every bench change 5 ns after a rising edge and stay still for 15 ns. The core's setup and hold times are not characterised yet.
+CE, WE, REF, A and D are captured at the rising edge of CLK by registers whose clock runs four inverters behind CLK. A read runs while CLK is high and a write, or the write-back of a refresh, while CLK is low. The inputs of every bench change 5 ns after a rising edge and stay still for 15 ns. On the whole transistor core every input has a setup time of -0.141 ns and a hold time of 0.399 ns against CLK, the larger of ss_cold and ff_hot (`make setup-hold`, table in `doc/design_notes.rst`).
 
 ## Benches
 
@@ -133,6 +134,7 @@ CE, WE, REF, A and D are captured at the rising edge of CLK by registers whose c
 | `retention`, `retention_40us` | two columns, eight rows of 1s and 0s held with the write bitlines opposite and the clock stopped | `bit_errors`, `margin_mv` |
 | `refresh` | two columns, four rows starting at decayed levels in mixed data, refreshed and read back | `refresh_errors`, `restore_mv`, `margin_mv` |
 | `sa_offset` | sense amplifier alone, loaded as in the macro, slow differential ramp in both directions | `offset_mv` |
+| `model` | the blocks simulated alone for the model's parameters, then the model in Icarus on read_access's operations and a retention run; at tt also read_access on the transistor core | `access_ns`, `margin_mv`, `retention_us`, `access_error_pct` (tt) |
 | `cell_read` | the cell alone, written through its write device and read into a bitline held at the supply | `one_ua`, `zero_ua` |
 | `precharge` | the precharge device restoring 40 fF from 0 V | `restore_ns` |
 | `sa_decide` | sense amplifier alone, bitline 100 mV under, over, then under VREF | `decide_ns`, `errors` |
@@ -161,7 +163,7 @@ The rest of the 163.0 minutes is the planted refresh fault's five refresh runs, 
 
 ## Documents
 
-- `doc/design_notes.rst`: how the sizes follow from the characterisation tables.
+- `doc/design_notes.rst`: how the sizes follow from the characterisation tables, the real-number model and its parameters, and the setup and hold times of the inputs.
 - `doc/design_review.rst`: the findings of the plan's review and the run that covers each.
 - `doc/crossings.rst`: the crossings of supply, temperature and passives, and what each block did there.
 - `doc/notes/`: design failures met on the way, with cause and fix.
