@@ -91,7 +91,7 @@ The plan of the macro was reviewed before any circuit was drawn, by working conc
      - The offset bench loaded INP and INN alike, while in the macro INN sits on the 0.6 pF VREF capacitor and INP is RBL with its precharge device, which dips by about 250 mV after SAE on a read of 0.
      - low
      - The offset bench drives INP through 10 kOhm onto 40 fF with the precharge device held off, and INN through 1 kOhm onto the kit's 0.6 pF capacitor. A VREF sweep of read_access (``make vref-sweep``) finds the smallest margin that still reads.
-     - sa_offset at every corner on the extracted latch, whose ramp now spans plus and minus 100 mV to hold the loading's systematic offset of 23 to 36 mV; the VREF sweep in the design notes
+     - sa_offset at every corner on the extracted latch, whose ramp now spans plus and minus 100 mV to hold the loading's systematic offset of 24 to 39 mV; the VREF sweep in the design notes
    * - C3
      - The same routine comment stood on every device of the row decoder and the delay line.
      - low

@@ -28,19 +28,19 @@ This cut of the design is the analog core on transistors, as hand-written SPICE,
 
 ## Results
 
-The figures below come from the PDK's models with junction areas on every device. The four leaves of the column (`edram_cell`, `rbl_precharge`, `sense_amp`, `write_driver`) are simulated from their extracted layouts (Magic, capacitance only), and the row decoder, wordline drivers, control and registers from their schematics with estimated wire loads. The sign-off tool prints such rows as "met on the schematic", because some blocks are still schematics. The table is the `spec` table of the whole `signoff run signoff/edram.toml` in the last `.ci/run` on a clean clone on 2026-12-25, which exited 0, with SIGNOFF OPEN for `edram` (every failure on the pending list) and SIGNOFF PASS for `leaves` and `column`. Against the CI runs before it, whose decks had no bypass and a finer step grid in the retention benches, only the supply current moved (208.45 against 208.38 uA); every other row gave the same figure. "Where" is the corner (and Monte Carlo sample) of the worst figure. "Least" and "Greatest" span every corner and sample run for the row.
+The figures below come from the PDK's models with junction areas on every device, and those of the model from the real-number model with parameters simulated from the blocks in the same run. The four leaves of the column (`edram_cell`, `rbl_precharge`, `sense_amp`, `write_driver`) are simulated from their extracted layouts (Magic, capacitance only), and the row decoder, wordline drivers, control and registers from their schematics with estimated wire loads. The sign-off tool prints such rows as "met on the schematic", because some blocks are still schematics. The table is the `spec` table of the whole `signoff run signoff/edram.toml` in the last `.ci/run` on a clean clone of commit ca70703 on 2026-12-25, which exited 0, with SIGNOFF OPEN for `edram` (every failure on the pending list) and SIGNOFF PASS for `leaves` and `column`. Against the CI run before it, the leaves' through-tracks are now ports (D1 in `doc/design_review.rst`), which moved read access at ss_cold from 4.9437 to 4.9429 ns, the worst margin from 216.09 to 217.31 mV, the lowest written 1 from 0.75412 to 0.75508 V and the supply current from 208.45 to 208.79 uA. "Where" is the corner (and Monte Carlo sample) of the worst figure. "Least" and "Greatest" span every corner and sample run for the row.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | whole macro, seeded random words in 16 writes and 16 reads twice over, alternating at 50 MHz with refresh cycles, all 512 bits correct | at least 512 | 512 | bits | tt | 512 | 512 | met, column leaves extracted |
 | whole macro, checkerboard then its inverse, writes and reads alternating at 50 MHz, all 512 bits correct | at least 512 | 512 | bits | tt | 512 | 512 | met, column leaves extracted |
-| clock to latched data, worst of a 0 and a 1, column extracted once drawn | at most 6 | 4.9437 | ns | ss_cold | 2.4534 | 4.9437 | met, column leaves extracted |
-| read bitline distance from the reference when the latch fires, worst of a 0 and a 1 | at least 100 | 216.09 | mV | ff_hot | 216.09 | 240.8 | met, column leaves extracted |
-| input offset of the sense amplifier, untrimmed, extracted latch once drawn | at most 15 | 9.8565 | mV | sf_hot, sigma of 30 samples | 7.2409 | 9.8565 | met, latch extracted |
+| clock to latched data, worst of a 0 and a 1, column extracted once drawn | at most 6 | 4.9429 | ns | ss_cold | 2.4514 | 4.9429 | met, column leaves extracted |
+| read bitline distance from the reference when the latch fires, worst of a 0 and a 1 | at least 100 | 217.31 | mV | ff_hot | 217.31 | 241.26 | met, column leaves extracted |
+| input offset of the sense amplifier, untrimmed, extracted latch once drawn | at most 15 | 9.9257 | mV | sf_hot, sigma of 30 samples | 7.3257 | 9.9257 | met, latch extracted |
 | both states read correctly after a 10 us hold with the write bitline at the opposite value and the wordlines idle | at most 0 | 0 | bits | ff_hot sample 1 | 0 | 0 | met, column leaves extracted |
 | as retention, after a 40 us hold | at most 0 | 0 | bits | ff_hot sample 1 | 0 | 0 | met, column leaves extracted (stretch) |
-| average supply current over the workload run, refresh running | at most 300 | 208.45 | uA | tt | 208.45 | 208.45 | met, column leaves extracted |
-| read access of the real-number model against the transistors | at most 15 |  | % |  |  |  | not built (pending) |
+| average supply current over the workload run, refresh running | at most 300 | 208.79 | uA | tt | 208.79 | 208.79 | met, column leaves extracted |
+| read access of the real-number model against the transistors | at most 15 | 3.6611 | % | tt | 3.6611 | 3.6611 | met, model from extracted leaves and schematic control |
 | self-checking bench of the refresh sequencer around the macro model | at most 0 |  |  |  |  |  | not built (pending) |
 | outputs that are unknown after reset | at most 0 |  |  |  |  |  | not built (pending) |
 | routing violations after detailed route | at most 0 |  |  |  |  |  | not built (pending) |
@@ -48,7 +48,11 @@ The figures below come from the PDK's models with junction areas on every device
 | worst hold slack over the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not built (pending) |
 | rows starting from decayed levels are refreshed back to written levels and read correctly before any rewrite | at most 0 | 0 | bits | tt | 0 | 0 | met, column leaves extracted |
 | Q at the end of each refresh cycle still holds the last user read | at most 0 | 0 | bits | tt | 0 | 0 | met, column leaves extracted |
-| a written 1 on the storage node after the write window, at least the gate voltage the read device is sized for | at least 0.72 | 0.75412 | V | fs_cold | 0.75412 | 1.2264 | met, column leaves extracted |
+| a written 1 on the storage node after the write window, at least the gate voltage the read device is sized for | at least 0.72 | 0.75508 | V | fs_cold | 0.75508 | 1.2276 | met, column leaves extracted |
+| read access of the real-number model, the specification's limit on read access | at most 6 | 3.1299 | ns | tt | 2.4272 | 3.1299 | met, model from extracted leaves and schematic control |
+| time from a write until the first bit of the model reads wrong, every write bitline held opposite to its column's data | at least 1000 | 2726.4 | us | sf_hot | 2726.4 | 4390.9 | met, model from extracted leaves and schematic control |
+
+The model bench runs at tt, ff_hot and sf_hot. Its read access is 3.130 ns at tt against 3.249 ns from read_access on the transistor core in the same bench, and its retention at 1.98 V and 85 C is 4.39 ms with the kit's ff models and 2.73 ms with its sf models, against the 1 ms that the datasheet will state. At tt no bit failed within the last checkpoint of 102 ms. The parameters at each corner, the retention from -40 C to 85 C (`make model-records`) and the planted fault that the row `model_access` catches are in `doc/design_notes.rst`.
 
 The drawn blocks are judged alone in `signoff/leaves.toml` and `signoff/column.toml` (same CI run), each on its own extracted netlist at the five corners:
 
@@ -60,7 +64,7 @@ The drawn blocks are judged alone in `signoff/leaves.toml` and `signoff/column.t
 | `write_driver` | write enable to the write bitline at 90% of its swing | at most 1 ns | 0.794 ns | ss_cold | met, extracted |
 | `edram_column` | a 1 and a 0 written and read back in the cell farthest from the sense amplifier | at most 0 bits | 0 | all corners | met, extracted |
 
-Every leaf and the column pass DRC in the kit's KLayout deck and in Magic's full rules, and LVS. The sense amplifier's input pair is drawn B A A B with poly-only dummies at its ends, so that neither drain carries extra junction (`doc/notes/sense_amp_layout_offset.md`). Its extracted latch has a mean offset of 23 to 36 mV at the five corners, the one-sided kickback of the macro's loading (35 mV for the schematic at tt), and a sigma of 7.2 to 9.9 mV over 30 samples. A VREF sweep (`make vref-sweep`, in `doc/design_notes.rst`) still reads every bit with 7.0 mV of margin at ff_hot and 21.1 mV at ss_cold, the last points of the sweep.
+Every leaf and the column pass DRC in the kit's KLayout deck and in Magic's full rules, and LVS. The sense amplifier's input pair is drawn B A A B with poly-only dummies at its ends, so that neither drain carries extra junction (`doc/notes/sense_amp_layout_offset.md`). Its extracted latch has a mean offset of 24.5 to 38.5 mV at the five corners, the one-sided kickback of the macro's loading (35 mV for the schematic at tt), and a sigma of 7.3 to 9.9 mV over 30 samples. A VREF sweep (`make vref-sweep`, in `doc/design_notes.rst`) still reads every bit with 7.0 mV of margin at ff_hot and 21.1 mV at ss_cold, the last points of the sweep.
 
 ## Layout
 
@@ -145,21 +149,22 @@ Every bench drives its inputs through 500 ohm with 0.2 ns edges, CLK through 200
 
 ## CPU time
 
-Every deck records the CPU seconds of its own ngspice process with `benches/cpu_time.py` (`cpu_seconds.txt` in its run folder), and `python3 benches/cpu_table.py build/signoff/edram` sums them after a sign-off run. The table below was summed from the last CI run above, in which `signoff` ran its decks in parallel at a load of about eight on the machine's eight cores. The whole `.ci/run` took 21.9 minutes of wall time and 163.0 CPU minutes (9,604 s user and 177 s system, from `/usr/bin/time` around `.ci/run`), within the 180 CPU minutes aimed for. A second clean-clone run after it, in which only documents had changed, gave the same figures in 154.8 CPU minutes and 21.2 minutes of wall time. The three runs before these decks took 200.2, 206.8 and 200.2.
+Every deck records the CPU seconds of its own ngspice process with `benches/cpu_time.py` (`cpu_seconds.txt` in its run folder), and the model bench records those of its ngspice children, and `python3 benches/cpu_table.py build/signoff/edram` sums them after a sign-off run. The table below was summed from the last CI run above (commit ca70703), in which `signoff` ran its decks in parallel on the machine's eight cores. The whole `.ci/run` took 26.4 minutes of wall time and 167.1 CPU minutes (9,841 s user and 186 s system, from `/usr/bin/time` around `.ci/run`), within the 200 CPU minutes that CI may take on two cores. The column "before" is the CI run of the previous decks on the same host (163.0 CPU minutes in all), which shows the speed of this run's host against that one on the benches that did not change.
 
-| bench | runs | CPU minutes |
-|---|---|---|
-| checkerboard | 5 | 54.7 |
-| read_access | 5 | 10.9 |
-| refresh | 5 | 3.6 |
-| retention | 60 | 37.1 |
-| retention_40us | 30 | 20.4 |
-| sa_offset | 150 | 17.3 |
-| workload | 1 | 11.6 |
-| block benches of `leaves` and `column` | 25 | 0.4 |
-| total | 281 | 156.0 |
+| bench | runs | CPU minutes | before |
+|---|---|---|---|
+| checkerboard | 5 | 52.4 | 54.7 |
+| model | 3 | 5.4 | new |
+| read_access | 5 | 10.9 | 10.9 |
+| refresh | 5 | 2.7 | 3.6 |
+| retention | 60 | 38.2 | 37.1 |
+| retention_40us | 30 | 17.8 | 20.4 |
+| sa_offset | 150 | 13.9 | 17.3 |
+| workload | 1 | 10.9 | 11.6 |
+| block benches of `leaves` and `column` | 25 | 0.2 | 0.4 |
+| total | 284 | 152.6 | 156.0 |
 
-The rest of the 163.0 minutes is the planted refresh fault's five refresh runs, the tests, DRC, LVS and extraction. The savings came from the solver's time steps and options, with no row, corner or sample dropped. The retention benches hold their step down through each read with a grid of corners 0.25 ns apart (0.1 ns before) and run the hold with a 500 ns step limit (20 ns before), which took a sample from about 3,400 time points (4,900 for the 40 us hold) to about 2,100 (`doc/notes/retention_hold_step.md`). The checkerboard and the workload run with a 0.2 ns step limit and ngspice's bypass option (`doc/notes/checkerboard_time_step.md`). The CPU time of the same deck moves by about a fifth with the machine's load, so a figure near the budget should be read with that spread.
+The old benches took 146.8 CPU minutes against 155.6 before, so this run's host was about 6% faster. The model bench took 5.4 minutes at its three corners (about 65 s of block simulation at ff_hot and sf_hot, and 194 s at tt with the transistor read), and its planted fault reruns the bench at the three corners for 6.1 minutes, 11.5 minutes in all for the model. Icarus adds about 5 s a corner, not counted in the table. The rest of the 167.1 minutes is the planted refresh fault's five refresh runs (3.6 minutes), the tests, DRC, LVS and extraction. The CPU time of the same deck moves by about a fifth with the machine's load, so a figure near the budget should be read with that spread.
 
 ## Documents
 
