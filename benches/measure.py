@@ -3,6 +3,7 @@ import math
 import os
 import numbers
 import re
+import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -23,6 +24,16 @@ class Waves:
         if name not in self.columns:
             raise KeyError(f"{self.path}: no column {name!r} (columns: {' '.join(self.names)})")
         return self.columns[name]
+
+
+def run_ngspice(folder, deck="deck.sp", log="ngspice.log"):
+    """Run ngspice in batch on a deck in its folder; its exit code, CPU seconds and log text."""
+    folder = Path(folder)
+    with open(folder / log, "w") as out:
+        child = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                                 stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(child.pid, 0)
+    return os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime, (folder / log).read_text(errors="replace")
 
 
 def read_waves(path):

@@ -3,7 +3,6 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 import sys
 from dataclasses import dataclass, field
 
@@ -16,7 +15,6 @@ import stimulus  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 NS = 1e-9
 PERIOD_NS = stimulus.PERIOD_NS
-FIRST_EDGE_NS = stimulus.FIRST_EDGE_NS
 EDGE_NS = stimulus.EDGE_NS
 SETTLED = 0.1
 RANGE_NS = 3.0
@@ -42,14 +40,10 @@ TRIALS = [Trial("setup", "rise", 1), Trial("hold", "fall", 2), Trial("hold", "ri
 CYCLES = 5
 
 
-def edge_ns(cycle):
-    return FIRST_EDGE_NS + cycle * PERIOD_NS
-
-
 def change_ns(trial, offset_ns):
     """Midpoint of the data edge: before the clock by the offset for setup, after it for hold."""
     sign = -1.0 if trial.kind == "setup" else 1.0
-    return edge_ns(trial.cycle) + sign * offset_ns
+    return stimulus.edge_ns(trial.cycle) + sign * offset_ns
 
 
 def level_before(trial):
@@ -146,14 +140,14 @@ def pin_points(offsets):
 def clock_points():
     points = [(0.0, 0)]
     for cycle in range(CYCLES):
-        rise = edge_ns(cycle) - EDGE_NS / 2
+        rise = stimulus.edge_ns(cycle) - EDGE_NS / 2
         fall = rise + PERIOD_NS / 2
         points += [(rise, 0), (rise + EDGE_NS, 1), (fall, 1), (fall + EDGE_NS, 0)]
     return points
 
 
 def stop_ns():
-    return edge_ns(CYCLES)
+    return stimulus.edge_ns(CYCLES)
 
 
 def probes():
@@ -207,21 +201,17 @@ class Runner:
         self.count += 1
         place.mkdir(parents=True, exist_ok=True)
         (place / "deck.sp").write_text(deck_text(offsets, self.header, self.netlist))
-        with open(place / "ngspice.log", "w") as log:
-            child = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT)
-            _, status, usage = os.wait4(child.pid, 0)
-        child.returncode = os.waitstatus_to_exitcode(status)
-        self.cpu_seconds += usage.ru_utime + usage.ru_stime
-        text = (place / "ngspice.log").read_text(errors="replace")
-        if child.returncode != 0 or NGSPICE_ERROR.search(text):
+        code, cpu_seconds, text = measure.run_ngspice(place)
+        self.cpu_seconds += cpu_seconds
+        if code != 0 or NGSPICE_ERROR.search(text):
             found = NGSPICE_ERROR.search(text)
-            raise RuntimeError(f"ngspice failed in {place} (exit {child.returncode}): "
+            raise RuntimeError(f"ngspice failed in {place} (exit {code}): "
                                f"{found.group(0) if found else 'see ngspice.log'}")
         return measure.read_waves(place / "waves.txt")
 
 
 def clock_edge(waves, cycle, vdd):
-    edge = edge_ns(cycle) * NS
+    edge = stimulus.edge_ns(cycle) * NS
     t = measure.crossing(waves, "v(clk)", vdd / 2, "rise", edge - 1 * NS, edge + 1 * NS)
     if t is None:
         raise RuntimeError(f"no clock edge at the pin in cycle {cycle}")
@@ -239,14 +229,14 @@ def pin_offset(waves, pin, trial, offset, vdd):
 
 
 def judge(waves, pin, trial, vdd):
-    start = (edge_ns(trial.cycle) - END_BEFORE_EDGE_NS) * NS
-    end = (edge_ns(trial.cycle + 1) - END_BEFORE_EDGE_NS) * NS
+    start = (stimulus.edge_ns(trial.cycle) - END_BEFORE_EDGE_NS) * NS
+    end = (stimulus.edge_ns(trial.cycle + 1) - END_BEFORE_EDGE_NS) * NS
     node = f"v({REGISTERS[pin]})"
     return captured(waves.time, waves[node], start, end, wanted(trial), vdd)
 
 
 def loaded_zero(waves, vdd):
-    end = (edge_ns(1) - END_BEFORE_EDGE_NS) * NS
+    end = (stimulus.edge_ns(1) - END_BEFORE_EDGE_NS) * NS
     for pin, node in REGISTERS.items():
         if settled_bit(measure.value_at(waves, f"v({node})", end), vdd) != 0:
             raise RuntimeError(f"the register of {pin} did not load 0 in the first cycle")

@@ -1,18 +1,15 @@
-#!/usr/bin/env python3
-import json
+import functools
 import math
 import os
 import pathlib
-import subprocess
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
-import stimulus  # noqa: E402
 
 NS = 1e-9
 ROWS = 16
@@ -55,7 +52,6 @@ class Corner:
     netlist: str
     folder: pathlib.Path
     cpu_seconds: float = 0.0
-    runs: list = field(default_factory=list)
 
     @classmethod
     def from_env(cls, folder=None):
@@ -76,14 +72,8 @@ def spice(corner, name, body, includes=()):
     lines += body.splitlines()[1:]
     deck = folder / "deck.sp"
     deck.write_text("\n".join(lines) + "\n")
-    with open(folder / "ngspice.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                   stdin=subprocess.DEVNULL)
-        _, status, usage = os.wait4(process.pid, 0)
-    corner.cpu_seconds += usage.ru_utime + usage.ru_stime
-    corner.runs.append(name)
-    code = os.waitstatus_to_exitcode(status)
-    text = (folder / "ngspice.log").read_text(errors="replace")
+    code, cpu_seconds, text = measure.run_ngspice(folder)
+    corner.cpu_seconds += cpu_seconds
     if code != 0:
         raise RuntimeError(f"ngspice exited {code} on {deck}")
     for marker in ("Error", "error:", "Timestep too small", "singular matrix"):
@@ -125,6 +115,7 @@ def pin_source(name, levels):
     return f"vin_{name} {name}_src 0 {pwl(points)}\nrin_{name} {name}_src {name} 500"
 
 
+@functools.lru_cache(maxsize=None)
 def ports(block):
     """Port names of a block, from its schematic, so that instances follow the schematic's order."""
     path = ROOT / ("netlist" if block == "edram_column" else "cells") / f"{block}.spice"
@@ -136,7 +127,7 @@ def ports(block):
             words += line.lstrip("+").split()
     if not words:
         raise RuntimeError(f"{path}: no .subckt {block}")
-    return words[2:]
+    return tuple(words[2:])
 
 
 def instance(name, block, **nets):
@@ -243,7 +234,7 @@ def sweep_table(path, count):
         raise RuntimeError(f"{path}: {error}") from None
 
 
-def cell_deck(corner, sn_levels, rbl_levels):
+def cell_deck(sn_levels, rbl_levels):
     sn_step = sn_levels[1] - sn_levels[0]
     rbl_step = rbl_levels[1] - rbl_levels[0]
     lines = ["read current and storage node leakage of the extracted cell", "",
@@ -271,7 +262,7 @@ def cell_tables(corner):
     """The cell's read current against node and bitline level, and its node's leakage against level."""
     sn_levels = grid(corner.vdd, SN_STEP_V)
     rbl_levels = grid(corner.vdd, RBL_STEP_V)
-    folder = spice(corner, "cell", cell_deck(corner, sn_levels, rbl_levels))
+    folder = spice(corner, "cell", cell_deck(sn_levels, rbl_levels))
 
     # wrdata writes the inner sweep (rbl) fastest, each vector with its own scale column
     read = sweep_table(folder / "read.txt", len(sn_levels) * len(rbl_levels))
@@ -383,12 +374,11 @@ def sensing(corner, sae_rise_ns):
             if abs(dv) >= OFFSET_BOUND_V:
                 raise RuntimeError(f"{folder}: column {name} decided wrongly at {dv * 1000:+.0f} mV")
             continue
-        dsa_high = settled(f"v(x{name}.dsa)")
-        dsa = crossing_ns(run, f"v(x{name}.dsa)", half, "rise" if dsa_high else "fall", fire, end, fire)
-        q_direction = "rise" if polarity == "one" else "fall"
         if qen == "qen_early":
+            dsa_high = settled(f"v(x{name}.dsa)")
+            dsa = crossing_ns(run, f"v(x{name}.dsa)", half, "rise" if dsa_high else "fall", fire, end, fire)
             fits[polarity].append((abs(dv), dsa))
-            q = crossing_ns(run, f"v(q_{name})", half, q_direction, fire, end, fire)
+            q = crossing_ns(run, f"v(q_{name})", half, "rise" if polarity == "one" else "fall", fire, end, fire)
             dsa_q.append(q - dsa)
     late_at = crossing_ns(run, "v(qen_late)", half, "rise", fire, end, 0.0)
     qen_q = [crossing_ns(run, f"v(q_{name})", half, "rise" if dv < 0 else "fall", late_at, end, late_at)
@@ -400,8 +390,7 @@ def sensing(corner, sae_rise_ns):
     start = crossing_ns(run, "v(xcap.rbl)", corner.vdd - 0.02, "fall", CAP_START_NS, end, 0.0)
     stop = crossing_ns(run, "v(xcap.rbl)", corner.vref - 0.3, "fall", CAP_START_NS, end, 0.0)
     c_rbl = charge_ff(CAP_DRAIN_UA, start, stop, corner.vdd - 0.02, corner.vref - 0.3)
-    return {"decision": decision, "t_dsa_q_ns": max(dsa_q), "t_qen_q_ns": max(qen_q), "c_rbl_ff": c_rbl,
-            "decision_points": {p: [[dv, t] for dv, t in points] for p, points in fits.items()}}
+    return {"decision": decision, "t_dsa_q_ns": max(dsa_q), "t_qen_q_ns": max(qen_q), "c_rbl_ff": c_rbl}
 
 
 def storage_deck():
@@ -436,13 +425,3 @@ def characterise(corner):
     params.update(cell_tables(corner))
     return params
 
-
-if __name__ == "__main__":
-    corner = Corner.from_env()
-    params = characterise(corner)
-    (corner.folder / "params.json").write_text(json.dumps(params, indent=1) + "\n")
-    for name, value in params.items():
-        if isinstance(value, float):
-            print(f"{name} = {value:.6g}")
-    print(f"decision = {params['decision']}")
-    print(f"cpu_s = {corner.cpu_seconds:.1f}")

@@ -19,7 +19,7 @@ AGREEMENT_CORNER = "tt"
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
 
 
-def transistor_deck(corner):
+def transistor_deck():
     """The read_access deck on the whole transistor core, with the corner's header and netlist."""
     source = (ROOT / "benches" / "read_access.sp").read_text().splitlines()
     body = []
@@ -30,7 +30,7 @@ def transistor_deck(corner):
 
 
 def transistor_access_ns(corner):
-    folder = characterisation.spice(corner, "read_access", transistor_deck(corner))
+    folder = characterisation.spice(corner, "read_access", transistor_deck())
     run = memory_post.Run("read_access", measure.read_waves(folder / "waves.txt"), corner.vdd)
     return run.access_ns()
 

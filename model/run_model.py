@@ -148,8 +148,7 @@ def parse_results(text, ops):
     return records
 
 
-def bit_errors(records, ops):
-    sensed, _ = stimulus.expected(ops)
+def bit_errors(records, sensed):
     errors = 0
     for record in records:
         if record["kind"] == "read":
@@ -157,8 +156,7 @@ def bit_errors(records, ops):
     return errors
 
 
-def q_hold_errors(records, ops):
-    _, held = stimulus.expected(ops)
+def q_hold_errors(records, held):
     errors = 0
     for record in records:
         if record["kind"] == "refresh" and record["q"] is not None:
@@ -166,9 +164,8 @@ def q_hold_errors(records, ops):
     return errors
 
 
-def margin_mv(records, ops, vref):
+def margin_mv(records, sensed, vref):
     """Worst distance of RBL from VREF at SAE, on the side each stored bit needs (negative reads wrong)."""
-    sensed, _ = stimulus.expected(ops)
     margins = []
     for record in records:
         word = sensed[record["cycle"]]
@@ -179,9 +176,8 @@ def margin_mv(records, ops, vref):
     return min(margins)
 
 
-def access_ns(records, ops):
+def access_ns(records, sensed):
     """Latest change of Q after the edge, over every bit a user read must change."""
-    sensed, _ = stimulus.expected(ops)
     times = []
     before = None
     for record in records:
@@ -245,11 +241,12 @@ def run(params, workdir, ops, retention=True, hold_ns=0.0):
 
     text, cpu_s = simulate(program, workdir, "ops", ops, hold_ns)
     records = parse_results(text, ops)
+    sensed, held = stimulus.expected(ops)
     result = {
-        "access_ns": access_ns(records, ops),
-        "margin_mv": margin_mv(records, ops, values["vref"]),
-        "bit_errors": bit_errors(records, ops),
-        "q_hold_errors": q_hold_errors(records, ops),
+        "access_ns": access_ns(records, sensed),
+        "margin_mv": margin_mv(records, sensed, values["vref"]),
+        "bit_errors": bit_errors(records, sensed),
+        "q_hold_errors": q_hold_errors(records, held),
         "cpu_s": cpu_s,
     }
     if retention:

@@ -112,13 +112,13 @@ def test_instance_without_a_net_fails():
 
 def test_column_ports_span_continuation_lines():
     names = characterisation.ports("edram_column")
-    assert names[0] == "wwl0" and "rwl15" in names and names[-2:] == ["vdd", "vss"]
+    assert names[0] == "wwl0" and "rwl15" in names and names[-2:] == ("vdd", "vss")
 
 
 # the transistor read
 
 def test_transistor_deck_includes_by_absolute_path():
-    deck = model_bench.transistor_deck(None)
+    deck = model_bench.transistor_deck()
     includes = [line.split()[1] for line in deck.splitlines() if line.lower().startswith(".include")]
     assert includes and all(Path(path).is_absolute() and Path(path).is_file() for path in includes)
     assert deck.splitlines()[0] == (ROOT / "benches" / "read_access.sp").read_text().splitlines()[0]
