@@ -28,7 +28,7 @@ This cut of the design is the analog core on transistors, as hand-written SPICE,
 
 ## Results
 
-The figures below come from the PDK's models with junction areas on every device, and those of the model from the real-number model with parameters simulated from the blocks in the same run. The four leaves of the column (`edram_cell`, `rbl_precharge`, `sense_amp`, `write_driver`) are simulated from their extracted layouts (Magic, capacitance only), and the row decoder, wordline drivers, control and registers from their schematics with estimated wire loads. The sign-off tool prints such rows as "met on the schematic", because some blocks are still schematics. The table is the `spec` table of the whole `signoff run signoff/edram.toml` in the last `.ci/run` on a clean clone of commit ca70703 on 2026-12-25, which exited 0, with SIGNOFF OPEN for `edram` (every failure on the pending list) and SIGNOFF PASS for `leaves` and `column`. Against the CI run before it, the leaves' through-tracks are now ports (D1 in `doc/design_review.rst`), which moved read access at ss_cold from 4.9437 to 4.9429 ns, the worst margin from 216.09 to 217.31 mV, the lowest written 1 from 0.75412 to 0.75508 V and the supply current from 208.45 to 208.79 uA. "Where" is the corner (and Monte Carlo sample) of the worst figure. "Least" and "Greatest" span every corner and sample run for the row.
+The figures below come from the PDK's models with junction areas on every device, and those of the model from the real-number model with parameters simulated from the blocks in the same run. The four leaves of the column (`edram_cell`, `rbl_precharge`, `sense_amp`, `write_driver`) are simulated from their extracted layouts (Magic, capacitance only), and the row decoder, wordline drivers, control and registers from their schematics with estimated wire loads. The sign-off tool prints such rows as "met on the schematic", because some blocks are still schematics. The table is the `spec` table of the whole `signoff run signoff/edram.toml` in the last `.ci/run` on a clean clone of commit 643f907 on 2026-12-25, which exited 0, with SIGNOFF OPEN for `edram` (every failure on the pending list) and SIGNOFF PASS for `leaves` and `column`. Against the CI run before it, the leaves' through-tracks are now ports (D1 in `doc/design_review.rst`), which moved read access at ss_cold from 4.9437 to 4.9429 ns, the worst margin from 216.09 to 217.31 mV, the lowest written 1 from 0.75412 to 0.75508 V and the supply current from 208.45 to 208.79 uA. "Where" is the corner (and Monte Carlo sample) of the worst figure. "Least" and "Greatest" span every corner and sample run for the row.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -149,22 +149,22 @@ Every bench drives its inputs through 500 ohm with 0.2 ns edges, CLK through 200
 
 ## CPU time
 
-Every deck records the CPU seconds of its own ngspice process with `benches/cpu_time.py` (`cpu_seconds.txt` in its run folder), and the model bench records those of its ngspice children, and `python3 benches/cpu_table.py build/signoff/edram` sums them after a sign-off run. The table below was summed from the last CI run above (commit ca70703), in which `signoff` ran its decks in parallel on the machine's eight cores. The whole `.ci/run` took 26.4 minutes of wall time and 167.1 CPU minutes (9,841 s user and 186 s system, from `/usr/bin/time` around `.ci/run`), within the 200 CPU minutes that CI may take on two cores. The column "before" is the CI run of the previous decks on the same host (163.0 CPU minutes in all), which shows the speed of this run's host against that one on the benches that did not change.
+Every deck records the CPU seconds of its own ngspice process with `benches/cpu_time.py` (`cpu_seconds.txt` in its run folder), and the model bench records those of its ngspice children, and `python3 benches/cpu_table.py build/signoff/edram` sums them after a sign-off run. The table below was summed from the last CI run above (commit 643f907), in which `signoff` ran its decks in parallel on the machine's eight cores. The whole `.ci/run` took 24.6 minutes of wall time and 157.4 CPU minutes (9,273 s user and 173 s system, from `/usr/bin/time` around `.ci/run`), within the 200 CPU minutes that CI may take on two cores. The run of ca70703 before it, with the same decks and the same spec table, took 167.1 CPU minutes, which shows the spread of the host. The column "before" is the CI run of the previous decks on the same host (163.0 CPU minutes in all), which shows the speed of this run's host against that one on the benches that did not change.
 
 | bench | runs | CPU minutes | before |
 |---|---|---|---|
-| checkerboard | 5 | 52.4 | 54.7 |
-| model | 3 | 5.4 | new |
-| read_access | 5 | 10.9 | 10.9 |
-| refresh | 5 | 2.7 | 3.6 |
-| retention | 60 | 38.2 | 37.1 |
-| retention_40us | 30 | 17.8 | 20.4 |
-| sa_offset | 150 | 13.9 | 17.3 |
-| workload | 1 | 10.9 | 11.6 |
-| block benches of `leaves` and `column` | 25 | 0.2 | 0.4 |
-| total | 284 | 152.6 | 156.0 |
+| checkerboard | 5 | 57.2 | 54.7 |
+| model | 3 | 4.4 | new |
+| read_access | 5 | 12.0 | 10.9 |
+| refresh | 5 | 2.0 | 3.6 |
+| retention | 60 | 29.2 | 37.1 |
+| retention_40us | 30 | 14.5 | 20.4 |
+| sa_offset | 150 | 14.4 | 17.3 |
+| workload | 1 | 12.2 | 11.6 |
+| block benches of `leaves` and `column` | 25 | 0.3 | 0.4 |
+| total | 284 | 146.3 | 156.0 |
 
-The old benches took 146.8 CPU minutes against 155.6 before, so this run's host was about 6% faster. The model bench took 5.4 minutes at its three corners (about 65 s of block simulation at ff_hot and sf_hot, and 194 s at tt with the transistor read), and its planted fault reruns the bench at the three corners for 6.1 minutes, 11.5 minutes in all for the model. Icarus adds about 5 s a corner, not counted in the table. The rest of the 167.1 minutes is the planted refresh fault's five refresh runs (3.6 minutes), the tests, DRC, LVS and extraction. The CPU time of the same deck moves by about a fifth with the machine's load, so a figure near the budget should be read with that spread.
+The old benches took 141.5 CPU minutes against 155.6 before, so this run's host was about 9% faster. The model bench took 4.4 minutes at its three corners (about 55 s of block simulation at ff_hot and sf_hot, and 157 s at tt with the transistor read), and its planted fault reruns the bench at the three corners for 4.7 minutes, 9.1 minutes in all for the model. Icarus adds about 5 s a corner, not counted in the table. The rest of the 157.4 minutes is the planted refresh fault's five refresh runs (1.9 minutes), the tests, DRC, LVS and extraction. The CPU time of the same deck moves by about a fifth with the machine's load, so a figure near the budget should be read with that spread.
 
 ## Documents
 
