@@ -62,3 +62,8 @@ plots: layout
 
 clean:
 	rm -rf build
+
+# refresh sequencer through the kit's stock OpenROAD flow; its routed netlist and SPEF land in build/flow
+.PHONY: flow
+flow:
+	flow/run.sh

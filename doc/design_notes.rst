@@ -306,3 +306,65 @@ Refresh sequencer
 -----------------
 
 The refresh sequencer is not built yet. It will sit between the user and the core on the same clock, mark every fifteenth cycle as a refresh cycle with REF set and A taken from a 4-bit row pointer, hold the user's request for that cycle with READY low, and step the pointer. Three rules bind it. Its gate netlist runs together with the transistor core in the whole-core benches at every corner, so that the logic that acts during the run is simulated, and its current is counted in the workload's supply current. Its outputs are constrained by the core's setup and hold times at CE, WE, REF, A and D, measured from CLK on the transistor core at the slow and fast corners. Because the core's registers are clocked four inverters behind CLK, the hold time is positive, 0.399 ns at ss_cold and 0.188 ns at ff_hot (see Input setup and hold), and every sequencer output must meet it at both corners.
+
+Sequencer flow
+--------------
+
+``make flow`` takes ``rtl/refresh_sequencer.sv`` through the kit's OpenROAD flow (ORFS, platform sky130hd) with ``flow/run.sh`` and ``flow/config.mk``, in ``build/flow``. The flow times and repairs two corners in one session. The slow corner reads ``sky130_fd_sc_hd__ss_n40C_1v60``, the library nearest below the core's ss_cold supply of 1.62 V at -40 C. The fast corner reads ``sky130_fd_sc_hd__ff_n40C_1v95``, the nearest below 1.98 V. At that supply the cells are faster at -40 C than at 100 C under light loads, so hold is timed on the quickest cells in the kit, which covers the core's ff_hot too. Timing repair keeps a margin of 0.1 ns on setup and on hold. After the clock tree is built, ``flow/post_cts.tcl`` reads the constraints again, so that the user's port budgets follow the tree, and then repairs timing.
+
+The stock reports give one slack for both corners. The script therefore times each corner again from the final database and its SPEF with the committed constraints, and writes ``build/flow/corners.rpt`` and ``build/flow/cells.rpt``. It leaves the routed netlist without power pins in ``build/flow/refresh_sequencer.v`` and its parasitics in ``build/flow/refresh_sequencer.spef``, which the whole-core benches read. The bench ``sequencer_flow`` (``flow/flow_report.py build/flow``) reads the reports of that run, and never runs the flow itself. It prints the worst setup and hold slack over the two corners and the detailed router's count of violations, which must agree with its log.
+
+The constraints in ``flow/constraint.sdc`` time the clock CLK at 20 ns with a 5% derate, early and late, on cells and nets.
+
+.. list-table:: Port constraints of the sequencer
+   :header-rows: 1
+
+   * - Ports
+     - Max delay (ns)
+     - Min delay (ns)
+     - From
+     - Reason
+   * - RST_N, REQ, WE, ADDR, DIN
+     - 10.0
+     - 0.2
+     - mean clock arrival at the registers
+     - The user's registers are on the same tree. Their outputs settle by mid-cycle (the testbenches drive them 5 ns after the edge) and move no earlier than a clock-to-Q.
+   * - READY
+     - 10.0
+     - -0.1
+     - mean clock arrival at the registers
+     - The user's logic has the second half of the cycle, and its registers hold for under 0.1 ns.
+   * - CE, WE_CORE, REF_CORE, A, D
+     - -0.141
+     - -0.399
+     - CLK at the port
+     - The core's setup time is -0.141 ns (ff_hot) and its hold time 0.399 ns (ss_cold), the larger of the two corners in each case. The core's CLK is driven from the clock source, not from the sequencer's tree.
+
+The user's inputs are driven by a buf_2 and READY is loaded with 10 fF. Each output to the core carries 5 fF. Every one of these pins of the core drives the D pin of one master-slave register (``cells/dff.spice``), which loads it with 3.9 fF (the charge drawn over a 1.8 V step with the master open, in an ngspice transient at tt). The remainder is left for the wire.
+
+.. list-table:: Routed sequencer, one run of ``make flow``
+   :header-rows: 1
+
+   * - Corner
+     - Setup slack (ns)
+     - Hold slack (ns)
+     - Routing violations
+     - Cells
+     - Cell area (um2)
+     - CPU (s)
+   * - slow (ss, 1.60 V, -40 C)
+     - 7.799
+     - 0.789
+     - 0
+     - 179
+     - 1839
+     - 69
+   * - fast (ff, 1.95 V, -40 C)
+     - 9.401
+     - 0.102
+     - 0
+     - 179
+     - 1839
+     - 69
+
+Both corners come from the same run, which took 69 s of CPU and 60 s of wall time on two threads. The worst setup path runs from REQ to the D registers at the slow corner, within the 10 ns input budget. The worst hold path is REF_CORE at the fast corner, which reaches the port 0.501 ns after CLK against the core's 0.399 ns. The flow placed a clkdlybuf4s15_1 at every port, and these buffers alone hold the outputs past the core's hold time, so hold repair had nothing to do. The netlist contains 32 dfxtp_1 registers, 46 port buffers, 5 clkbuf_16 in the clock tree and 96 other gates on a die of 67.1 um by 67.1 um. The 50 tap cells and 370 fill cells of the layout are left out of the netlist.
