@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/edram.toml
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all setup build layout stimulus tables test workload signoff model-records crossings vref-sweep setup-hold plots clean
+.PHONY: all setup build layout stimulus tables test workload signoff model-records crossings vref-sweep setup-hold sequencer-records plots clean
 
 all: build
 
@@ -56,6 +56,11 @@ vref-sweep: setup layout
 # setup and hold of every input against CLK on the whole core, outside CI; results go to doc/design_notes.rst
 setup-hold: setup layout
 	signoff sim records/edram.toml setup_hold --corner ss_cold,ff_hot -j 2 --out build/setup_hold
+
+# the model read for three times its own retention through the refresh sequencer, and again with the
+# refresh held off in a patched copy, outside CI; results go to doc/design_notes.rst
+sequencer-records: setup layout
+	signoff sim records/edram.toml sequencer_records --corner ff_hot,sf_hot -j 2 --out build/sequencer_records
 
 plots: layout
 	$(PYTHON_EXE) doc/plots/layout.py build/layout doc/plots
