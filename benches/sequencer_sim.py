@@ -58,8 +58,9 @@ def figures(text, names):
     lines = [line.strip() for line in text.splitlines() if line.strip()]
     if DONE not in lines:
         raise SimulationError("the testbench output has no done line, so it did not finish")
+    lines = lines[:lines.index(DONE)]
     values = {}
-    for line in lines[:lines.index(DONE)]:
+    for line in lines:
         match = FIGURE.fullmatch(line)
         if not match:
             continue

@@ -69,13 +69,13 @@ module sequencer_reset_tb;
     writes = 0;
     reads = 0;
 
-    // every input unknown through two edges, then reset for exactly one edge
+    // every input unknown from the start, then reset for exactly one edge, the first. An edge with
+    // RST_N unknown would take the else branches and clear the outputs without the reset.
     rst_n = 1'bx;
     req = 1'bx;
     we = 1'bx;
     addr = 'x;
     din = 'x;
-    repeat (2) @(posedge clk);
     #(input_delay_ns);
     rst_n = 1'b0;
     @(posedge clk);

@@ -11,7 +11,7 @@ module sequencer_tb;
   // every row is refreshed within 4.8 us plus one refresh slot (4.82 us, 241 cycles)
   localparam integer refresh_limit_cycles = 241;
 
-  // failure messages beyond this are counted, not printed
+  // failure messages beyond this, and misreads beyond it, are counted, not printed
   localparam integer printed_limit = 40;
 
   logic clk, rst_n, req, we, ready;
@@ -33,7 +33,7 @@ module sequencer_tb;
   // figures
   integer failures, reads_checked, misread_words, requests, refreshes, held_cycles;
   integer idle_cycles, resets, reads_after_refresh, same_row_pairs, longest_gap;
-  integer first_misread_edge;
+  integer first_misread_edge, printed;
 
   // reference memory
   logic [columns-1:0] memory [0:rows-1];
@@ -60,7 +60,7 @@ module sequencer_tb;
 
   task automatic fail(input string message);
     failures++;
-    if (failures <= printed_limit) $display("fail edge=%0d %0s", edge_count, message);
+    if (failures - misread_words <= printed_limit) $display("fail edge=%0d %0s", edge_count, message);
   endtask
 
   initial begin
@@ -112,10 +112,13 @@ module sequencer_tb;
     // q after the read at the edge before
     if (check_q) begin
       reads_checked++;
+      // misreads are printed on their own count, so that other failures cannot crowd them out
       if (q !== check_word) begin
         misread_words++;
+        failures++;
         if (first_misread_edge < 0) first_misread_edge = edge_count;
-        fail($sformatf("read of row %0d gave %h, %h expected", check_row, q, check_word));
+        if (misread_words <= printed_limit)
+          $display("fail edge=%0d read of row %0d gave %h, %h expected", edge_count, check_row, q, check_word);
       end
       check_q = 1'b0;
     end
@@ -317,7 +320,9 @@ module sequencer_tb;
     for (row = 0; row < rows; row++)
       if (edge_count - last_refresh[row] > longest_gap) longest_gap = edge_count - last_refresh[row];
 
-    if (failures > printed_limit) $display("%0d more failures not printed", failures - printed_limit);
+    printed = (misread_words < printed_limit ? misread_words : printed_limit)
+              + (failures - misread_words < printed_limit ? failures - misread_words : printed_limit);
+    if (failures > printed) $display("%0d more failures not printed", failures - printed);
     $display("failures = %0d", failures);
     $display("reads_checked = %0d", reads_checked);
     $display("misread_words = %0d", misread_words);
