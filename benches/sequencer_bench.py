@@ -15,7 +15,7 @@ TESTBENCH = sequencer_sim.TESTBENCHES / "sequencer_tb.sv"
 TOP = "sequencer_tb"
 PERIOD_US = 0.02
 
-# about 3,000 cycles with two resets in the traffic, the second with the pointer at row 9
+# two resets in the traffic, each with the pointer part way round the rows
 TRAFFIC = {"seed": 20261225, "cycles": 3000, "first_reset": 1300, "second_reset": 2071}
 
 FIGURES = [

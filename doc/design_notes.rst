@@ -306,3 +306,94 @@ Refresh sequencer
 -----------------
 
 The refresh sequencer is not built yet. It will sit between the user and the core on the same clock, mark every fifteenth cycle as a refresh cycle with REF set and A taken from a 4-bit row pointer, hold the user's request for that cycle with READY low, and step the pointer. Three rules bind it. Its gate netlist runs together with the transistor core in the whole-core benches at every corner, so that the logic that acts during the run is simulated, and its current is counted in the workload's supply current. Its outputs are constrained by the core's setup and hold times at CE, WE, REF, A and D, measured from CLK on the transistor core at the slow and fast corners. Because the core's registers are clocked four inverters behind CLK, the hold time is positive, 0.399 ns at ss_cold and 0.188 ns at ff_hot (see Input setup and hold), and every sequencer output must meet it at both corners.
+
+Logic simulation
+~~~~~~~~~~~~~~~~
+
+The command bench ``sequencer_bench`` (``benches/sequencer_bench.py``) runs ``rtl/refresh_sequencer.sv`` in Icarus with the real-number model as its macro, in the testbench ``rtl/tb/sequencer_tb.sv``. The model's parameters are characterised at the corner of the run by the model bench's own code, and the row ``sequencer_bench`` judges the run at tt. A seeded random user obeys READY and keeps a request on its pins while READY is low. Its 3,000 cycles contain writes and reads of random rows, a write and a read of one row twice back to back, requests for the row whose refresh slot comes next (which reach the macro one edge after its refresh), idle cycles, and a reset of one edge at cycles 1300 and 2071. The testbench checks at every edge:
+
+- every read word, on Q just before the next edge, against a reference memory,
+- that each operation at the macro's pins is the request taken at the edge before, so that none is lost or run twice,
+- that READY was low in exactly the cycle before each refresh at the macro, that a slot comes every 15 edges, and that the rows are refreshed in order from row 0 after each reset,
+- that no row goes longer than 241 cycles (4.82 us, one refresh period plus one slot) without a refresh, with the timer of every row restarted at the reset edge.
+
+Every miss adds one to ``failures``. The model's retention is milliseconds and the traffic rewrites every row often, so a missed refresh is seen by the order and timer checks, not by a read. A run that had no reset, no held request, no read of a row just refreshed, no back-to-back pair on one row or no idle cycle fails too.
+
+The reset test ``sequencer_reset`` (``benches/sequencer_reset.py``, ``rtl/tb/sequencer_reset_tb.sv``) runs the RTL alone. Every input is unknown from the start and RST_N is low for the first clock edge only. Random requests follow, with WE, ADDR and DIN left unknown wherever the sequencer ignores them (DIN in a read, all three while REQ is low). Every output bit is sampled 1 ns after each of the 40 edges from the reset edge on and 1 ns before the next, through the refresh slots at edges 15 and 30 after the reset. Note that in simulation an edge with RST_N unknown takes the else branches and clears CE, WE and REF without a reset, so the test has no such edge.
+
+From ``signoff sim signoff/edram.toml sequencer_bench --corner tt`` and ``signoff sim signoff/edram.toml sequencer_reset``:
+
+.. list-table:: Sequencer benches
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - ``sequencer_bench.failures``
+     - 0
+   * - words read and checked
+     - 1248
+   * - requests taken, refreshes
+     - 2346, 199
+   * - cycles with a request held by READY
+     - 198
+   * - reads of a row just refreshed, back-to-back pairs on one row
+     - 77, 522
+   * - longest time of a row without a refresh
+     - 4.82 us (241 cycles, the last row after a reset)
+   * - CPU of ``sequencer_bench``
+     - 76.0 s (65 s of ngspice for the characterisation, 10.7 s of Icarus)
+   * - ``sequencer_reset.unknown_outputs``
+     - 0 of 1920 bits sampled
+   * - CPU of ``sequencer_reset``
+     - 0.02 s
+
+The planted fault ``tests/faults/pointer_skips_row_15.patch`` wraps the row pointer at ``last_slot`` (14), the end of the slot count, in place of row 15, so row 15 is never refreshed. In a patched copy the bench gives ``failures = 15`` at tt: twelve refreshes of row 0 where row 15 was next, and row 15 overdue after the start and after each of the two resets, with no misread. Its longest time without a refresh is 18.62 us, and the run took 76.1 CPU seconds.
+
+Long reads through the sequencer
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make sequencer-records`` runs the bench ``sequencer_records`` of ``records/edram.toml`` at ff_hot and sf_hot (``signoff sim records/edram.toml sequencer_records --corner ff_hot,sf_hot -j 2 --out build/sequencer_records``). At each corner ``benches/sequencer_records.py`` characterises the model, runs the model bench's retention run for the model's own retention, and then runs the sequencer testbench for three times that retention. Every row is written once with a seeded random word, and the user then only reads, one row every 16 cycles in turn, so that each row is read about once in its refresh period. Every read word is checked. The same run is repeated on a copy of the RTL patched with ``records/refresh_held_off.patch``, in which each refresh slot still takes READY low but leaves CE and REF low. The two runs go side by side. A read costs about 8 ms of CPU in Icarus, which is why the user does not read in every cycle.
+
+From ``make sequencer-records``, which took 12.2 minutes of wall time and 1,732 CPU seconds (``/usr/bin/time``):
+
+.. list-table:: Reads for three times the model's retention
+   :header-rows: 1
+
+   * - Figure
+     - ff_hot
+     - sf_hot
+   * - model retention from the retention run
+     - 4.39 ms
+     - 2.73 ms
+   * - length of the run
+     - 658,640 cycles (13.17 ms)
+     - 408,964 cycles (8.18 ms)
+   * - words read and checked in each run
+     - 41,163
+     - 25,559
+   * - refreshing: refreshes, misread words
+     - 43,909, 0
+     - 27,264, 0
+   * - refreshing: longest time of a row without a refresh
+     - 4.82 us
+     - 4.82 us
+   * - held off: misread words
+     - 24,922
+     - 15,702
+   * - held off: first misread
+     - 4.67 ms, row 4 read 0x00EC for 0xAAEF
+     - 2.82 ms, row 10 read 0x04E4 for 0xCEE6
+   * - CPU: characterisation and retention run
+     - 67 s
+     - 62 s
+   * - CPU and wall time: refreshing run
+     - 653 s, 661 s
+     - 460 s, 467 s
+   * - CPU and wall time: held-off run
+     - 274 s, 282 s
+     - 208 s, 214 s
+   * - CPU and wall time: whole bench
+     - 995 s, 729 s
+     - 730 s, 529 s
+
+With the sequencer refreshing, no word read wrong at either corner in three times the model's retention. With the refresh held off, the first misread comes a little after the model's own retention, because the write bitlines here hold the last word written, not the opposite of every stored bit as in the retention run. From then on every row reads wrong but row 15, whose bits sit under write bitlines that still hold its own word. Times are from the start of the run, whose writes end by 0.4 us. The held-off runs also fail every refresh check, as they must.
