@@ -62,3 +62,20 @@ plots: layout
 
 clean:
 	rm -rf build
+
+# refresh sequencer in front of the core in the checkerboard and workload benches
+.PHONY: sequencer-cosim sequencer-netlist
+COSIM_VVP := build/cosim/refresh_sequencer.vvp
+
+sequencer-cosim: $(COSIM_VVP)
+
+$(COSIM_VVP): benches/sequencer_cosim.sv rtl/refresh_sequencer.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -s sequencer_cosim -o $@ $^
+
+SEQUENCER_FLOW := build/flow/refresh_sequencer
+
+sequencer-netlist: $(SEQUENCER_FLOW).spice
+
+$(SEQUENCER_FLOW).spice: $(SEQUENCER_FLOW).v $(SEQUENCER_FLOW).spef benches/gate_netlist.py
+	$(PYTHON) benches/gate_netlist.py $(SEQUENCER_FLOW).v $(SEQUENCER_FLOW).spef --out $@

@@ -33,7 +33,7 @@ def edge_ns(cycle):
     return FIRST_EDGE_NS + cycle * PERIOD_NS
 
 
-def checkerboard_ops():
+def checkerboard_user_ops():
     # the pattern is read one cycle behind its writes, so every read follows a change of address
     ops = []
     pattern = 0xAAAA
@@ -95,8 +95,36 @@ def with_refresh(user):
     return ops
 
 
+def sequenced(user):
+    """Operations the macro captures behind the refresh sequencer, edge by edge from the reset edge.
+
+    At the reset edge the macro captures whatever the sequencer held before it, and at the next
+    edge the idle outputs of the reset. A request taken at edge k reaches the macro at edge k + 1,
+    and the first refresh edge is the 15th after the reset edge, so from edge 2 on the macro sees
+    exactly the user's operations with a refresh in every 15th slot.
+    """
+    return [Op("unknown"), Op("idle")] + with_refresh(user)
+
+
+def checkerboard_ops():
+    return sequenced(checkerboard_user_ops())
+
+
 def workload_ops():
-    return with_refresh(workload_user_ops())
+    return sequenced(workload_user_ops())
+
+
+def user_ops(ops):
+    """The request on the user's pins at each edge of a sequenced bench.
+
+    A request stays on the pins from the edge after the one that took the previous request, so it
+    is held through the cycle where READY is low and taken at the edge after the refresh slot.
+    """
+    requests = []
+    for k in range(len(ops)):
+        later = [op for op in ops[k + 1:] if op.kind != "refresh"]
+        requests.append(later[0] if later and later[0].kind in ("write", "read") else Op("idle"))
+    return requests
 
 
 def read_access_ops():
@@ -144,6 +172,9 @@ BENCHES = {
 
 INITIAL = {"refresh": DECAYED}
 
+# benches whose user-side pins drive the refresh sequencer in front of the macro
+SEQUENCED = {"checkerboard", "workload"}
+
 
 def timeline(bench):
     ops = BENCHES[bench][0]()
@@ -164,7 +195,11 @@ def expected(ops, initial=None):
     held = []
     for op in ops:
         value = None
-        if op.kind == "write":
+        if op.kind == "unknown":
+            # the macro may have written any row and driven any word
+            memory.clear()
+            q = None
+        elif op.kind == "write":
             memory[op.row] = op.word
         elif op.kind in ("read", "refresh"):
             if op.row not in memory:
@@ -191,17 +226,40 @@ def pin_levels(op, width):
     return levels
 
 
+def user_pin_levels(op, reset):
+    active = op.kind in ("write", "read")
+    levels = {
+        "rst_n": int(not reset),
+        "req": int(active),
+        "we": int(op.kind == "write"),
+    }
+    for bit in range(4):
+        levels[f"addr{bit}"] = (op.row >> bit) & 1 if active else 0
+    for bit in range(16):
+        levels[f"din{bit}"] = (op.word >> bit) & 1 if op.kind == "write" else 0
+    return levels
+
+
+def pin_schedule(bench):
+    """Pin levels at each edge: the macro's own pins, or the sequencer's user side."""
+    ops, edges, stop = timeline(bench)
+    if bench in SEQUENCED:
+        levels = [user_pin_levels(op, k == 0) for k, op in enumerate(user_ops(ops))]
+    else:
+        width = BENCHES[bench][1]
+        levels = [pin_levels(op, width) for op in ops]
+    return ops, edges, stop, levels
+
+
 def pwl(points):
     return " ".join(f"{t:.3f}n {'{vdd}' if level else '0'}" for t, level in points)
 
 
 def include_text(bench):
-    ops, edges, stop = timeline(bench)
-    width = BENCHES[bench][1]
-    names = list(pin_levels(ops[0], width))
+    ops, edges, stop, schedule = pin_schedule(bench)
+    names = list(schedule[0])
     points = {name: [] for name in names}
-    for op, edge in zip(ops, edges):
-        levels = pin_levels(op, width)
+    for levels, edge in zip(schedule, edges):
         change = max(edge - PERIOD_NS + INPUT_DELAY_NS, 0.0)
         for name in names:
             track = points[name]

@@ -264,6 +264,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     params = json.loads(pathlib.Path(args.params).read_text())
     ops = stimulus.BENCHES[args.bench][0]()
+
+    # the model has no idle cycle, so a sequenced bench starts at the sequencer's first request
+    if args.bench in stimulus.SEQUENCED:
+        ops = ops[2:]
     figures = run(params, args.workdir, ops, retention=not args.no_retention,
                   hold_ns=stimulus.HOLD_NS.get(args.bench, 0.0))
     for name, value in figures.items():

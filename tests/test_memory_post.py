@@ -365,7 +365,7 @@ def test_workload_all_correct(capsys):
     assert found["margin_mv"] == pytest.approx(MARGIN_MV, abs=1)
 
 
-# read 12 is the last read before the refresh in cycle 29, so a wrong word stays on q through it
+# read 12 is the last read before the refresh in cycle 31, so a wrong word stays on q through it
 @pytest.mark.parametrize("changes, lost, hold_errors", [
     ([(0, [0])], 1, 0),
     ([(5, [2, 7]), (31, [15])], 3, 0),

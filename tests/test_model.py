@@ -271,3 +271,16 @@ def test_command_line_prints_figures():
     figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
     assert float(figures["access_ns"]) == pytest.approx(decision_ns("zero", 0.3), abs=1e-3)
     assert int(figures["bit_errors"]) == 0
+
+
+@pytest.mark.parametrize("bench", ["workload", "checkerboard"])
+def test_command_line_runs_a_sequenced_bench(bench):
+    params = CASES / f"command_line_{bench}.json"
+    params.parent.mkdir(parents=True, exist_ok=True)
+    params.write_text(json.dumps(base_params()))
+    result = subprocess.run([sys.executable, str(ROOT / "model" / "run_model.py"), str(params), "--bench", bench,
+                             "--workdir", str(CASES / f"command_line_{bench}"), "--no-retention"],
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
+    assert int(figures["bit_errors"]) == 0 and int(figures["q_hold_errors"]) == 0

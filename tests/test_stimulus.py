@@ -63,7 +63,7 @@ def last_write(ops, k, row):
 # op lists
 
 def test_checkerboard_reads_in_both_orders():
-    ops = stimulus.checkerboard_ops()
+    ops = stimulus.checkerboard_user_ops()
     reads = [k for k, op in enumerate(ops) if op.kind == "read"]
     assert len(reads) == 32
     assert {op.kind for op in ops} == {"write", "read"}
@@ -89,15 +89,29 @@ def test_checkerboard_reads_both_states_of_every_cell():
     assert all(first[row] ^ first[row + 1] == 0xFFFF for row in range(15))
 
 
-def test_workload_counts_and_refresh_slots():
-    ops = stimulus.workload_ops()
+@pytest.mark.parametrize("bench", sorted(stimulus.SEQUENCED))
+def test_sequenced_counts_and_refresh_slots(bench):
+    ops = stimulus.BENCHES[bench][0]()
     kinds = [op.kind for op in ops]
+    assert kinds[:2] == ["unknown", "idle"]
     assert kinds.count("read") == 32 and kinds.count("write") == 32
+    # the sequencer's refresh edges are the 15th, 30th ... after the reset edge, one edge before the macro's
     refreshes = [k for k, kind in enumerate(kinds) if kind == "refresh"]
-    assert refreshes == [14, 29, 44, 59]
-    assert len(ops) == 68
+    assert refreshes == [16, 31, 46, 61]
+    assert len(ops) == 70
     assert [ops[k].row for k in refreshes] == [0, 1, 2, 3]
-    assert [op for op in ops if op.kind != "refresh"] == stimulus.workload_user_ops()
+    user = stimulus.workload_user_ops() if bench == "workload" else stimulus.checkerboard_user_ops()
+    assert [op for op in ops[2:] if op.kind != "refresh"] == user
+
+
+def test_sequenced_first_cycles_sense_nothing():
+    ops = [Op("unknown"), Op("idle"), Op("write", 3, 0x1234), Op("read", 3), Op("refresh", 3)]
+    sensed, held = stimulus.expected(ops)
+    assert sensed == [None, None, None, 0x1234, 0x1234]
+    assert held == [None, None, None, 0x1234, 0x1234]
+    with pytest.raises(ValueError):
+        stimulus.expected([Op("unknown"), Op("read", 3)], {3: 5})
+    assert stimulus.expected([Op("read", 3), Op("unknown"), Op("idle")], {3: 5})[1] == [5, None, None]
 
 
 def test_workload_refreshed_rows_read_back_before_rewrite():
@@ -222,7 +236,64 @@ def test_expected_refuses_read_before_write(ops):
 
 # pwl include
 
-@pytest.mark.parametrize("bench", list(stimulus.BENCHES))
+def wanted_user_pins(user, edges):
+    """User-side pin levels at each edge, written out apart from the script.
+
+    The first request is taken at the edge after the reset edge, each one after it at the next
+    edge, or at the one after that where the next edge is a refresh slot (15, 30, ...).
+    """
+    taken = []
+    edge = 1
+    for _ in user:
+        taken.append(edge)
+        edge += 1
+        if edge % 15 == 0:
+            edge += 1
+    pins = []
+    for k in range(edges):
+        waiting = [n for n, at in enumerate(taken) if at >= k]
+        op = user[waiting[0]] if waiting and k > 0 else Op("idle")
+        levels = {"rst_n": int(k > 0), "req": int(op.kind != "idle"), "we": int(op.kind == "write")}
+        levels.update({f"addr{bit}": op.row >> bit & 1 for bit in range(4)})
+        levels.update({f"din{bit}": op.word >> bit & 1 for bit in range(16)})
+        pins.append(levels)
+    return pins
+
+
+@pytest.mark.parametrize("bench", sorted(stimulus.SEQUENCED))
+def test_include_user_pins_at_every_edge(bench):
+    tracks = read_sources(stimulus.include_text(bench))
+    ops, edges, _ = stimulus.timeline(bench)
+    user = [op for op in ops if op.kind in ("read", "write")]
+    wanted = wanted_user_pins(user, len(edges))
+    assert sorted(tracks) == sorted(["clk"] + list(wanted[0]))
+    for k, edge in enumerate(edges):
+        for name, want in wanted[k].items():
+            for t in (max(edge - 14.8, 0.0), edge, edge + 4.9):
+                assert level(tracks[name], t) == want, f"{bench} cycle {k} {name} at {t} ns"
+
+
+def test_include_reset_and_held_request():
+    tracks = read_sources(stimulus.include_text("workload"))
+    assert level(tracks["rst_n"], 10.0) == 0 and level(tracks["rst_n"], 14.99) == 0
+    assert level(tracks["rst_n"], 15.1) == pytest.approx(0.5) and level(tracks["rst_n"], 15.2) == 1
+    assert level(tracks["req"], 10.0) == 0 and level(tracks["req"], 30.0) == 1
+
+    # edge 15 is the first refresh slot, so the request on the pins at edge 15 is taken at edge 16
+    user = stimulus.workload_user_ops()
+    pins = ["we"] + [f"addr{bit}" for bit in range(4)] + [f"din{bit}" for bit in range(16)]
+
+    def request(edge):
+        return sum(int(level(tracks[name], stimulus.edge_ns(edge))) << bit for bit, name in enumerate(pins))
+
+    def word(op):
+        return int(op.kind == "write") | op.row << 1 | (op.word if op.kind == "write" else 0) << 5
+
+    assert [request(edge) for edge in (13, 14, 15, 16, 17)] == [word(user[n]) for n in (12, 13, 14, 14, 15)]
+    assert len({word(user[n]) for n in (12, 13, 14, 15)}) == 4
+
+
+@pytest.mark.parametrize("bench", sorted(set(stimulus.BENCHES) - stimulus.SEQUENCED))
 def test_include_pins_at_every_edge(bench):
     tracks = read_sources(stimulus.include_text(bench))
     ops, edges, _ = stimulus.timeline(bench)
