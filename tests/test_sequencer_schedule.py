@@ -149,3 +149,48 @@ def test_expected_shifted_one_cycle_fails():
 def test_garbled_rtl_output_fails(text):
     with pytest.raises(ValueError):
         parse_edges(text)
+
+
+def cosim_nodes():
+    """Input and output nodes of the d_cosim instance in the checkerboard deck, in order."""
+    text = (ROOT / "benches" / "checkerboard.sp").read_text().replace("\n+", " ")
+    lines = [line for line in text.splitlines() if line.split()[:1] == ["aseq"]]
+    assert len(lines) == 1, lines
+    match = re.fullmatch(r"aseq \[([^\]]*)\]\s+\[([^\]]*)\] sequencer", lines[0].strip())
+    assert match, lines[0]
+    return match.group(1).split(), match.group(2).split()
+
+
+def test_cosim_wrapper_follows_the_deck():
+    inputs, outputs = cosim_nodes()
+    names = ["clk"] + INPUTS
+    assert inputs == [f"{name}_bit" for name in names]
+    core = ["ce", "we_core", "ref_core"] + [f"a{bit}" for bit in range(4)] + [f"d{bit}" for bit in range(16)]
+    assert outputs == [f"{name}_bit" for name in ["ready"] + core]
+
+    # d_cosim fills each vector from its left end, in the deck's order
+    wrapper = (ROOT / "benches" / "sequencer_cosim.sv").read_text()
+    assert f"input  wire [0:{len(inputs) - 1}] pins_in" in wrapper
+    assert f"output wire [0:{len(outputs) - 1}] pins_out" in wrapper
+    request = {"rst_n": 1, "req": 1, "we": 1, "addr1": 1, "addr3": 1, "din0": 1, "din15": 1}
+    driven = "".join(str(request.get(name, 0)) for name in names[1:])
+    folder = CASES / "sequencer_wrapper"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "wrapper_tb.v").write_text(
+        "`timescale 1ns / 1ps\nmodule wrapper_tb;\n"
+        f"    reg [0:{len(inputs) - 1}] pins_in;\n    wire [0:{len(outputs) - 1}] pins_out;\n"
+        "    sequencer_cosim dut (.pins_in(pins_in), .pins_out(pins_out));\n"
+        "    initial begin\n"
+        f"        pins_in = {len(inputs)}'b0; #5 pins_in[0] = 1; #5 pins_in[0] = 0;\n"
+        f"        pins_in[1:{len(inputs) - 1}] = {len(inputs) - 1}'b{driven}; #5 pins_in[0] = 1; #1\n"
+        '        $display("out %b", pins_out);\n        $finish;\n    end\nendmodule\n')
+    binary = folder / "wrapper.vvp"
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "benches" / "sequencer_cosim.sv"), str(RTL),
+                           str(folder / "wrapper_tb.v")], capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    done = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=60)
+    printed = re.findall(r"^out ([01x]+)$", done.stdout, re.M)
+    assert printed, done.stdout
+    got = dict(zip(["ready"] + core, printed[0]))
+    high = {"ready", "ce", "we_core", "a1", "a3", "d0", "d15"}
+    assert got == {name: "1" if name in high else "0" for name in ["ready"] + core}
