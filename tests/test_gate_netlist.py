@@ -200,6 +200,17 @@ def test_spef_faults(change, message):
         convert(spef=SPEF.replace(*change))
 
 
+def test_net_on_one_pin_needs_no_parasitics():
+    verilog = (HEADER + BODY).replace("  wire _07_;", "  wire _07_;\n  wire _08_;").replace(
+        "  assign d[15]", "  sky130_fd_sc_hd__nor2_1 _33_ (.Y(_08_), .A(clk), .B(clk));\n  assign d[15]")
+    text = convert(verilog=verilog)
+    assert "x_33_ clk clk vss vss vdd vdd n__08_ sky130_fd_sc_hd__nor2_1" in text.splitlines()
+    assert not [line for line in text.splitlines() if line.startswith("cw") and "n__08_" in line]
+    with pytest.raises(gate_netlist.NetlistError, match="_08_"):
+        convert(verilog=verilog.replace(".A(clk), .B(clk)", ".A(_08_), .B(clk)").replace(".Y(_08_)", ".Y(_07_)")
+                .replace("(.Y(_07_), .A(addr[3])", "(.Y(_08_), .A(addr[3])"))
+
+
 def test_empty_spef():
     with pytest.raises(gate_netlist.NetlistError):
         convert(spef="")
