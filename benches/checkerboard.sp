@@ -10,6 +10,8 @@ checkerboard and its inverse written and read back at 50 MHz
 * limit lies 0.141 ns after the next edge; a 5 ns output delay moves the sequencer's outputs
 * where the pwl benches move their inputs, 4.6 ns clear of the hold time and 15 ns before setup
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/refresh_sequencer.vvp"] delay=5n
+* the bridge on clk makes ngspice shorten and retry its steps at every clock crossing: over the
+* first 130 ns at tt it took 1292 time points and 273 retries against 896 and 60 with pwl inputs
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model to_pin dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
 aseq_in [clk rst_n req we addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15]
