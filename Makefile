@@ -9,7 +9,7 @@ all: build
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest==8.3.4 gdstk==1.0.3
 
-build: layout
+build: layout sequencer-netlist sequencer-cosim
 	$(PYTHON) benches/stimulus.py --check
 	$(PYTHON) design/characterise.py --out build/tables
 	diff -r design/tables build/tables
@@ -26,7 +26,7 @@ tables:
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-workload: layout
+workload: layout sequencer-netlist
 	signoff sim $(CONFIG) workload --corner tt
 
 signoff: setup build
@@ -68,7 +68,25 @@ plots: layout
 clean:
 	rm -rf build
 
-# refresh sequencer through the kit's stock OpenROAD flow; its routed netlist and SPEF land in build/flow
-.PHONY: flow
+# refresh sequencer: the stock OpenROAD flow writes its routed netlist and SPEF into build/flow,
+# the workload simulates that netlist on the kit's cells, and the checkerboard runs the RTL through d_cosim
+.PHONY: flow sequencer-cosim sequencer-netlist
+SEQUENCER_FLOW := build/flow/refresh_sequencer
+COSIM_VVP := build/cosim/refresh_sequencer.vvp
+
 flow:
 	flow/run.sh
+
+sequencer-netlist: $(SEQUENCER_FLOW).spice
+
+$(SEQUENCER_FLOW).spice: $(SEQUENCER_FLOW).v $(SEQUENCER_FLOW).spef benches/gate_netlist.py
+	$(PYTHON) benches/gate_netlist.py $(SEQUENCER_FLOW).v $(SEQUENCER_FLOW).spef --out $@
+
+$(SEQUENCER_FLOW).v $(SEQUENCER_FLOW).spef: rtl/refresh_sequencer.sv flow/run.sh flow/config.mk flow/constraint.sdc
+	flow/run.sh
+
+sequencer-cosim: $(COSIM_VVP)
+
+$(COSIM_VVP): benches/sequencer_cosim.sv rtl/refresh_sequencer.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -s sequencer_cosim -o $@ $^
