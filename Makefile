@@ -23,7 +23,7 @@ stimulus:
 tables:
 	$(PYTHON) design/characterise.py --out design/tables
 
-test: setup
+test: setup sequencer-netlist
 	$(PYTHON) -m pytest -q tests
 
 workload: layout sequencer-netlist

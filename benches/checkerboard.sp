@@ -10,8 +10,6 @@ checkerboard and its inverse written and read back at 50 MHz
 * limit lies 0.141 ns after the next edge; a 5 ns output delay moves the sequencer's outputs
 * where the pwl benches move their inputs, 4.6 ns clear of the hold time and 15 ns before setup
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/refresh_sequencer.vvp"] delay=5n
-* the bridge on clk makes ngspice shorten and retry its steps at every clock crossing: over the
-* first 130 ns at tt it took 1292 time points and 273 retries against 896 and 60 with pwl inputs
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model to_pin dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
 aseq_in [clk rst_n req we addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15]
@@ -78,7 +76,10 @@ save v(clk) v(xcore.sae) v(vref) v(q0) v(xcore.xcol0.rbl) v(q1) v(xcore.xcol1.rb
 * bypass lets ngspice reuse a device's last evaluation while its terminal voltages stay
 * within the solver's tolerances, as most of the array's cells do in any cycle: at tt, ss_cold and
 * ff_hot it read the same 512 bits with margins within 0.6 mV and took 12 to 16% less cpu
-.option bypass=1
+* ngspice tightens trtol from 7 to 1 wherever an xspice device is present, which took the run
+* at tt from about 11 to 18 cpu minutes; xtrtol keeps the core's truncation tolerance at that
+* of every other bench, and the sequencer's outputs reach it as bridge ramps with breakpoints
+.option bypass=1 xtrtol=7
 tran 0.2n $&tstop
 shell python3 $ROOT/benches/cpu_time.py
 set wr_singlescale

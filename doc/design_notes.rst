@@ -305,7 +305,7 @@ When SAE fires on a read 0, RBL floats at VDD and dips by about 300 mV as the la
 Refresh sequencer
 -----------------
 
-The refresh sequencer (``rtl/refresh_sequencer.sv``) sits between the user and the core on the same clock. A slot counter runs from 0 to 14, and the edge at slot 14 is a refresh slot: the output registers load CE and REF set, WE clear and A from a 4-bit row pointer, and the pointer steps. Every row is therefore refreshed once in 240 cycles, 4.8 us at 50 MHz. READY is low for the cycle that ends on a refresh slot, and the user keeps its request on its pins until the next edge takes it. Every output comes from a register, so the core sees a request one clock after the user, and its inputs move only after a rising edge, where the flow holds them past the core's hold time. The reset is synchronous for the same reason, and one edge with RST_N low clears CE, WE, REF, A, D and the counters and sets READY. A reset sends the pointer back to row 0, so the rows that were ahead of the old pointer wait up to 4.82 us from the reset edge, and longer from their last refresh.
+The refresh sequencer (``rtl/refresh_sequencer.sv``) sits between the user and the core on the same clock. A slot counter runs from 0 to 14, and the edge at slot 14 is a refresh slot: the output registers load CE and REF set, WE clear and A from a 4-bit row pointer, and the pointer steps. Every row is therefore refreshed once in 240 cycles, 4.8 us at 50 MHz. READY is low for the cycle that ends on a refresh slot, and the user keeps its request on its pins until the next edge takes it. Every output comes from a register, so the core sees a request one clock after the user, and its inputs move only after a rising edge, where the flow holds them past the core's hold time. The 16 registers of the write data are clocked only at an edge that takes a write, or in reset, through a latch that is open while CLK is low and an AND gate, so half the registers rest in reads, refreshes and idle cycles. The reset is synchronous for the same reason as the registered outputs, and one edge with RST_N low clears CE, WE, REF, A, D and the counters and sets READY. A reset sends the pointer back to row 0, so the rows that were ahead of the old pointer wait up to 4.82 us from the reset edge, and longer from their last refresh.
 
 Logic simulation
 ~~~~~~~~~~~~~~~~
@@ -341,7 +341,7 @@ From ``signoff sim signoff/edram.toml sequencer_bench --corner tt`` and ``signof
    * - longest time of a row without a refresh
      - 4.82 us (241 cycles, the last row after a reset)
    * - CPU of ``sequencer_bench``
-     - 76.0 s (65 s of ngspice for the characterisation, 10.7 s of Icarus)
+     - 81.8 s (13.1 s of Icarus, the rest the characterisation's ngspice)
    * - ``sequencer_reset.unknown_outputs``
      - 0 of 1920 bits sampled
    * - CPU of ``sequencer_reset``
@@ -349,12 +349,21 @@ From ``signoff sim signoff/edram.toml sequencer_bench --corner tt`` and ``signof
 
 The planted fault ``tests/faults/pointer_skips_row_15.patch`` wraps the row pointer at ``last_slot`` (14), the end of the slot count, in place of row 15, so row 15 is never refreshed. In a patched copy the bench gives ``failures = 15`` at tt: twelve refreshes of row 0 where row 15 was next, and row 15 overdue after the start and after each of the two resets, with no misread. Its longest time without a refresh is 18.62 us, and the run took 76.1 CPU seconds.
 
+In front of the core
+~~~~~~~~~~~~~~~~~~~~
+
+In the workload and the checkerboard the benches drive the sequencer's user side, and every CE, WE, REF, A and D of the core comes from the sequencer. RST_N is low for the first edge, and each request stays on the pins through a cycle with READY low. The core then captures an unknown word at the reset edge, an idle cycle at the next, and from the third edge on the user's operations with a refresh in every fifteenth slot, which ``tests/test_sequencer_schedule.py`` checks on the RTL against the committed stimulus.
+
+The workload (tt) runs the routed netlist as transistors. ``benches/gate_netlist.py`` turns the flow's Verilog and SPEF into one subcircuit of the kit's cells, with each net's total capacitance from the SPEF as one capacitor to ground, and the sequencer's supplies on the bench's VDD, so its current is part of ``idd_ua``. Every kit cell that the netlist uses is listed in ``signoff/edram.toml`` with ``parasitics = "c"``, so that it is simulated from the kit's layout, extracted, because the kit's SPICE has no junction areas. A test fails when that list and the built netlist differ.
+
+The checkerboard (every corner) runs the RTL in Icarus through d_cosim. Its outputs pass through dac_bridges with 0.2 ns edges and 500 ohm, as the other benches drive the core, 5 ns after each rising edge (the d_cosim delay), where those benches move their inputs. That is 4.6 ns after the core's hold time and about 15 ns before its setup limit. ngspice tightens its truncation tolerance whenever an XSPICE device is present, so the deck keeps it at the other benches' value with ``xtrtol`` (``doc/notes/checkerboard_xspice_trtol.md``).
+
 Long reads through the sequencer
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make sequencer-records`` runs the bench ``sequencer_records`` of ``records/edram.toml`` at ff_hot and sf_hot (``signoff sim records/edram.toml sequencer_records --corner ff_hot,sf_hot -j 2 --out build/sequencer_records``). At each corner ``benches/sequencer_records.py`` characterises the model, runs the model bench's retention run for the model's own retention, and then runs the sequencer testbench for three times that retention. Every row is written once with a seeded random word, and the user then only reads, one row every 16 cycles in turn, so that each row is read about once in its refresh period. Every read word is checked. The same run is repeated on a copy of the RTL patched with ``records/refresh_held_off.patch``, in which each refresh slot still takes READY low but leaves CE and REF low. The two runs go side by side. A read costs about 8 ms of CPU in Icarus, which is why the user does not read in every cycle.
 
-From ``make sequencer-records``, which took 12.2 minutes of wall time and 1,732 CPU seconds (``/usr/bin/time``):
+From ``make sequencer-records`` on the RTL with the gated write data, which took 13.7 minutes of wall time and 1,943 CPU seconds (``/usr/bin/time``). The RTL before the gate gave the same counts, words and times of misread:
 
 .. list-table:: Reads for three times the model's retention
    :header-rows: 1
@@ -384,26 +393,28 @@ From ``make sequencer-records``, which took 12.2 minutes of wall time and 1,732 
      - 4.67 ms, row 4 read 0x00EC for 0xAAEF
      - 2.82 ms, row 10 read 0x04E4 for 0xCEE6
    * - CPU: characterisation and retention run
-     - 67 s
-     - 62 s
+     - 79 s
+     - 82 s
    * - CPU and wall time: refreshing run
-     - 653 s, 661 s
-     - 460 s, 467 s
+     - 735 s, 735 s
+     - 507 s, 507 s
    * - CPU and wall time: held-off run
-     - 274 s, 282 s
-     - 208 s, 214 s
-   * - CPU and wall time: whole bench
-     - 995 s, 729 s
-     - 730 s, 529 s
+     - 311 s, 311 s
+     - 219 s, 219 s
+   * - CPU: whole bench
+     - 1,125 s
+     - 808 s
 
 With the sequencer refreshing, no word read wrong at either corner in three times the model's retention. With the refresh held off, the first misread comes a little after the model's own retention, because the write bitlines here hold the last word written, not the opposite of every stored bit as in the retention run. From then on every row reads wrong but row 15, whose bits sit under write bitlines that still hold its own word. Times are from the start of the run, whose writes end by 0.4 us. The held-off runs also fail every refresh check, as they must.
 
 Flow
 ~~~~
 
-``make flow`` takes ``rtl/refresh_sequencer.sv`` through the kit's OpenROAD flow (ORFS, platform sky130hd) with ``flow/run.sh`` and ``flow/config.mk``, in ``build/flow``. The flow times and repairs two corners in one session. The slow corner reads ``sky130_fd_sc_hd__ss_n40C_1v60``, the library nearest below the core's ss_cold supply of 1.62 V at -40 C. The fast corner reads ``sky130_fd_sc_hd__ff_n40C_1v95``, the nearest below 1.98 V. At that supply the cells are faster at -40 C than at 100 C under light loads, so hold is timed on the quickest cells in the kit, which covers the core's ff_hot too. Timing repair keeps a margin of 0.1 ns on setup and on hold. After the clock tree is built, ``flow/post_cts.tcl`` reads the constraints again, so that the user's port budgets follow the tree, and then repairs timing.
+``make flow`` takes ``rtl/refresh_sequencer.sv`` through the kit's OpenROAD flow (ORFS, platform sky130hd) with ``flow/run.sh`` and ``flow/config.mk``, in ``build/flow``, and ``make build`` runs it. The flow times and repairs two corners in one session. The slow corner reads ``sky130_fd_sc_hd__ss_n40C_1v60``, the library nearest below the core's ss_cold supply of 1.62 V at -40 C. The fast corner reads ``sky130_fd_sc_hd__ff_n40C_1v95``, the nearest below 1.98 V. At that supply the cells are faster at -40 C than at 100 C under light loads, so hold is timed on the quickest cells in the kit, which covers the core's ff_hot too. Timing repair keeps a margin of 0.1 ns on setup and on hold. After the clock tree is built, ``flow/post_cts.tcl`` reads the constraints again, so that the user's port budgets follow the tree, and then repairs timing.
 
-The stock reports give one slack for both corners. The script therefore times each corner again from the final database and its SPEF with the committed constraints, and writes ``build/flow/corners.rpt`` and ``build/flow/cells.rpt``. It leaves the routed netlist without power pins in ``build/flow/refresh_sequencer.v`` and its parasitics in ``build/flow/refresh_sequencer.spef``, which the whole-core benches read. The bench ``sequencer_flow`` (``flow/flow_report.py build/flow``) reads the reports of that run, and never runs the flow itself. It prints the worst setup and hold slack over the two corners and the detailed router's count of violations, which must agree with its log.
+Three settings of the flow are chosen for the supply current, which the workload counts with the core's. The ports are left unbuffered (``DONT_BUFFER_PORTS``), the clock tree is built of clkbuf_2 (``CTS_BUF_LIST``), and the cells are placed at 50% utilisation, so that the clock wires stay short. The stock flow first gave 179 cells, with a clkdlybuf4s15_1 on every port and five clkbuf_16 in the tree, and the sequencer drew 110 uA in the workload at tt. Each routed netlist was also run alone in a scratch ngspice deck on the kit's SPICE cells (no layout extraction) at tt, under the workload's user-side stimulus, with a supply of its own for each kind of cell. The stock netlist drew 75.8 uA from 100 ns to 1.4 us (30.3 uA in the clock tree, 23.3 uA in the registers, 8.3 uA in the port buffers, 13.9 uA in the other gates). With these settings and the gated write data, the committed one drew 40.3 uA from 100 to 800 ns (13.2, 19.5, none and 7.6 uA).
+
+The stock reports give one slack for both corners. The script therefore times each corner again from the final database and its SPEF with the committed constraints, and writes ``build/flow/corners.rpt`` and ``build/flow/cells.rpt``. It leaves the routed netlist without power pins in ``build/flow/refresh_sequencer.v`` and its parasitics in ``build/flow/refresh_sequencer.spef``, which the workload reads. The bench ``sequencer_flow`` (``flow/flow_report.py build/flow``) reads the reports of that run, and never runs the flow itself. It prints the worst setup and hold slack over the two corners and the detailed router's count of violations, which must agree with its log.
 
 The constraints in ``flow/constraint.sdc`` time the clock CLK at 20 ns with a 5% derate, early and late, on cells and nets.
 
@@ -416,10 +427,10 @@ The constraints in ``flow/constraint.sdc`` time the clock CLK at 20 ns with a 5%
      - From
      - Reason
    * - RST_N, REQ, WE, ADDR, DIN
-     - 10.0
+     - 8.0
      - 0.2
      - mean clock arrival at the registers
-     - The user's registers are on the same tree. Their outputs settle by mid-cycle (the testbenches drive them 5 ns after the edge) and move no earlier than a clock-to-Q.
+     - The user's registers are on the same tree. Their outputs settle 8 ns into the cycle at the latest (the testbenches drive them 5 ns after the edge), so that REQ and WE reach the enable latch of the write data before it opens at the falling edge, and they move no earlier than a clock-to-Q.
    * - READY
      - 10.0
      - -0.1
@@ -444,18 +455,18 @@ The user's inputs are driven by a buf_2 and READY is loaded with 10 fF. Each out
      - Cell area (um2)
      - CPU (s)
    * - slow (ss, 1.60 V, -40 C)
-     - 7.799
-     - 0.789
+     - 1.088
+     - 0.297
      - 0
-     - 179
-     - 1839
-     - 69
+     - 107
+     - 1134
+     - 77
    * - fast (ff, 1.95 V, -40 C)
-     - 9.401
-     - 0.102
+     - 1.750
+     - 0.128
      - 0
-     - 179
-     - 1839
-     - 69
+     - 107
+     - 1134
+     - 77
 
-Both corners come from the same run, which took 69 s of CPU and 60 s of wall time on two threads. The worst setup path runs from REQ to the D registers at the slow corner, within the 10 ns input budget. The worst hold path is REF_CORE at the fast corner, which reaches the port 0.501 ns after CLK against the core's 0.399 ns. The flow placed a clkdlybuf4s15_1 at every port, and these buffers alone hold the outputs past the core's hold time, so hold repair had nothing to do. The netlist contains 32 dfxtp_1 registers, 46 port buffers, 5 clkbuf_16 in the clock tree and 96 other gates on a die of 67.1 um by 67.1 um. The 50 tap cells and 370 fill cells of the layout are left out of the netlist.
+Both corners come from the same run, which took 77 s of CPU and 67 s of wall time on two threads. The worst setup path runs from RST_N to the enable latch of the write data, within the 8 ns input budget; the gating check behind the latch has 8.3 ns. The worst hold path is READY at the fast corner, and the outputs to the core hold past its 0.399 ns through the clock tree's latency and the registers' own delay, with no hold buffer. The netlist contains 32 dfxtp_1 registers, one dlxtn_1 latch and the and2_1 that gate the clock of the write data, 12 clkbuf_2 in the clock trees and 61 other gates, on a die of 48.7 um by 48.7 um. The 27 tap cells and 163 fill cells of the layout are left out of the netlist.

@@ -120,8 +120,23 @@ The plan of the macro was reviewed before any circuit was drawn, by working conc
    * - M2
      - The model bench at three corners with a transistor read at each, the flow run twice and the sequencer's gates at five corners would take the whole run past 200 CPU minutes.
      - high
-     - The model bench runs at tt, ff_hot and sf_hot, about 60 to 100 CPU seconds of block simulation each, and runs the transistor read at tt only (about 130 CPU seconds).
+     - The model bench runs at tt, ff_hot and sf_hot, and runs the transistor read at tt only. The flow runs once, in ``make build``, and the bench ``sequencer_flow`` reads that run's reports. The checkerboard runs the sequencer's RTL through d_cosim at its five corners, and only the workload (tt) runs its routed gates as transistors.
      - the CPU table of the README, from the last CI run
+   * - M3
+     - The model keeps a bit for milliseconds and random traffic rewrites every row often, so a bench or a 1 ms record with the refresh switched off still reads every word correctly.
+     - medium
+     - ``sequencer_bench`` checks the order of the refreshed rows and a timer on every row, so a missed refresh fails it without a misread. The planted fault ``pointer_skips_row_15`` gives 15 failures and no misread. The long record ``make sequencer-records`` writes every row once and then only reads for three times the model's own retention, once with the sequencer refreshing and once with the refresh held off in a patched copy, which misreads.
+     - ``sequencer_bench`` and its fault in CI; the long record in the design notes
+   * - M4
+     - A reset in the middle of traffic sends the pointer back to row 0, so a row just ahead of the old pointer waits up to 9.3 us, and a bench that checks 5 us across the reset fails a correct sequencer.
+     - medium
+     - Every row's timer restarts at the reset edge, with a bound of 241 cycles (4.82 us, one refresh period and one slot), and the README and the design notes state the longer wait after a reset.
+     - ``sequencer_bench``, whose traffic holds two resets and whose longest time without a refresh is 4.82 us, on the last row after a reset
+   * - M5
+     - A sequencer bench with no corner has no lawful source for the model's parameters, since benches share no results and the model takes no typed-in constants.
+     - medium
+     - ``sequencer_bench`` runs at tt and calls the model's characterisation code itself, on the same blocks that it lists in ``cell``.
+     - ``sequencer_bench`` in CI
    * - M6
      - The hold time was to be taken at ff_hot only, but the clock's insertion delay inside the macro is longest at ss_cold.
      - low

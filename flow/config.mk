@@ -15,8 +15,8 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-export CORE_UTILIZATION = 30
-export PLACE_DENSITY    = 0.55
+export CORE_UTILIZATION = 50
+export PLACE_DENSITY    = 0.75
 
 # timing repair
 export HOLD_SLACK_MARGIN      = 0.1
@@ -29,3 +29,8 @@ export PRE_DETAIL_PLACE_TCL            = flow/tie_padding.tcl
 export PRE_REPAIR_TIMING_POST_PLACE_TCL = flow/tie_padding.tcl
 export PRE_CTS_TCL                     = flow/tie_padding.tcl
 export PRE_GLOBAL_ROUTE_TCL            = flow/tie_padding.tcl
+
+# supply current, which the workload counts with the core's: no port buffers, a tree of small
+# clock buffers, and short clock wires at the higher utilisation above
+export DONT_BUFFER_PORTS = 1
+export CTS_BUF_LIST      = sky130_fd_sc_hd__clkbuf_2

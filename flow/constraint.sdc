@@ -25,11 +25,12 @@ source /opt/signoff/sdc.tcl
 
 # user side
 # The user's registers sit on the same clock tree, so their budgets count from the mean arrival.
-# Inputs leave the user's registers by mid-cycle (the testbenches drive them 5 ns after the edge),
-# and no earlier than a register's clock-to-Q. READY leaves the user's logic half a cycle, and its
-# registers hold for under 0.1 ns.
+# Inputs leave the user's logic 8 ns into the cycle at the latest (the testbenches drive them 5 ns
+# after the edge), so REQ and WE reach the enable latch of the write data before it opens at the
+# falling edge, and no earlier than a register's clock-to-Q. READY leaves the user's logic half a
+# cycle, and its registers hold for under 0.1 ns.
 set user_clock [at_mean_arrival clk]
-set_input_delay {*}$user_clock -max 10.0 $user_inputs
+set_input_delay {*}$user_clock -max 8.0 $user_inputs
 set_input_delay {*}$user_clock -min 0.2 $user_inputs
 set_output_delay {*}$user_clock -max 10.0 [get_ports ready]
 set_output_delay {*}$user_clock -min -0.1 [get_ports ready]

@@ -33,7 +33,6 @@ module refresh_sequencer (
             we_core  <= 1'b0;
             ref_core <= 1'b0;
             a        <= '0;
-            d        <= '0;
         end else begin
             slot  <= refresh_edge ? '0 : slot + 4'd1;
             ready <= slot != last_slot - 4'd1;
@@ -49,9 +48,6 @@ module refresh_sequencer (
                 we_core  <= we;
                 ref_core <= 1'b0;
                 a        <= addr;
-                // reads leave d still, so its wires do not switch
-                if (we)
-                    d <= din;
             end else begin
                 ce       <= 1'b0;
                 we_core  <= 1'b0;
@@ -59,5 +55,20 @@ module refresh_sequencer (
             end
         end
     end
+
+    // the write data registers clock only on a taken write or in reset, so half the registers
+    // rest in reads, idle cycles and refreshes; the enable latch is open while clk is low, so
+    // the gated clock cannot glitch
+    logic data_enable, data_enable_held;
+    assign data_enable = !rst_n || (take && we);
+
+    always_latch
+        if (!clk)
+            data_enable_held = data_enable;
+
+    wire data_clk = clk && data_enable_held;
+
+    always_ff @(posedge data_clk)
+        d <= rst_n ? din : '0;
 
 endmodule

@@ -105,7 +105,7 @@ def test_ready_released_early_loses_requests():
 
 
 def test_wrong_write_data_is_caught():
-    rtl = edited("data", "d <= din;", "d <= din ^ 16'h0100;")
+    rtl = edited("data", "d <= rst_n ? din : '0;", "d <= rst_n ? din ^ 16'h0100 : '0;")
     values, failures, _ = sequencer_bench.run(params(), CASES / "data_run", sequencer_bench.TRAFFIC, rtl=rtl)
     assert values["failures"] > 0
     assert any(line.startswith("fail") and "macro got we=1" in line for line in failures)
@@ -157,7 +157,7 @@ def test_reset_test_counts_each_unknown_bit():
     values, _ = sequencer_reset.run(CASES / "ref_unreset_run", rtl=rtl)
     assert values["unknown_outputs"] == 2
 
-    rtl = edited("d_unreset", "            d        <= '0;\n", "")
+    rtl = edited("d_unreset", "d <= rst_n ? din : '0;", "if (rst_n) d <= din;")
     values, _ = sequencer_reset.run(CASES / "d_unreset_run", rtl=rtl)
     assert values["unknown_outputs"] > 16
     assert values["unknown_outputs"] % 16 == 0

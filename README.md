@@ -2,28 +2,34 @@
 
 Hosgain is a 256-bit gain-cell eDRAM macro of 16 rows by 16 columns on SKY130, the sample buffer of a wearable biosignal chip. It reads or writes one 16-bit word in every 20 ns cycle at 50 MHz and delivers a read word within 6 ns of the rising clock edge, from 1.62 V to 1.98 V and -40 C to 85 C. The clock and the sense reference VREF come from the chip. The cell is a three-transistor gain cell with a 3 um by 3 um MIM storage capacitor, in which a long standard-threshold write device keeps leakage off the storage node and a wide, long low-threshold read device gives read current from a stored 1 that has lost a threshold.
 
-This cut of the design is the analog core on transistors, as hand-written SPICE, with one column drawn by a gdstk script: its cell, precharge, sense amplifier and write driver are extracted from their layouts and simulated so in every bench. A real-number SystemVerilog model of the macro (`model/`) takes every parameter from simulations of single blocks at the corner of its run, and gives the macro's read access and retention in Icarus. The refresh sequencer is not built yet and stands in `signoff/pending`.
+This cut of the design is the analog core on transistors, as hand-written SPICE, with one column drawn by a gdstk script: its cell, precharge, sense amplifier and write driver are extracted from their layouts and simulated so in every bench. A real-number SystemVerilog model of the macro (`model/`) takes every parameter from simulations of single blocks at the corner of its run, and gives the macro's read access and retention in Icarus. The refresh sequencer (`rtl/refresh_sequencer.sv`) is SystemVerilog on sky130_fd_sc_hd in front of the core. It takes one clock edge in fifteen to refresh the row under a 4-bit pointer, so every row is read and written back every 4.8 us at 50 MHz, and it goes through the kit's stock OpenROAD flow in the build.
 
 ## Block diagram
 
 ```
-        CLK CE WE REF A[3:0]                        D[15:0]
-              |                                        |
-   +----------v-----------+  clkr        +-------------v-------------+
-   | timing_control       |------------->| 16 data registers (dff)   |
-   | input registers      |              +-------------+-------------+
-   | replica decode path  |  PRE_B SAE QEN WEN SEL     |
-   | fixed sense delay    |----------------------+     |
-   +---+-------------+----+                      |     |
-       | RA[3:0]     | RDEN WREN                 |     |
-   +---v---------+ +-v----------------+  RWL  +--v-----v-------------------------+
-   | row_decoder |-> wordline_driver  |------>| 16 x edram_column                |
-   | 2-bit pre-  | | x16              |  WWL  |   16 x edram_cell (3T1C)         |
-   | decode, NAND| +------------------+------>|   rbl_precharge, sense_amp,      |
-   +-------------+                            |   write_driver                   |
-                                              +--+----------------------+--------+
-                                                 |                      |
-                              VREF --+-- 0.6 pF MIM                  Q[15:0]
+   CLK  RST_N  REQ WE ADDR[3:0]        DIN[15:0]          READY
+    |     |         |                      |                 ^
+    |   +-v---------v----------------------v-----------------+--+
+    +-->| refresh_sequencer (sky130_fd_sc_hd)                   |
+    |   | slot counter, one refresh edge in 15, 4-bit row       |
+    |   | pointer, registered outputs, synchronous reset        |
+    |   +---+------------------------------------+--------------+
+    |       | CE WE REF A[3:0]                   | D[15:0]
+    |   +---v------------------+  clkr        +--v------------------------+
+    +-->| timing_control       |------------->| 16 data registers (dff)   |
+   CLK  | input registers      |              +-------------+-------------+
+        | replica decode path  |  PRE_B SAE QEN WEN SEL     |
+        | fixed sense delay    |----------------------+     |
+        +---+-------------+----+                      |     |
+            | RA[3:0]     | RDEN WREN                 |     |
+        +---v---------+ +-v----------------+  RWL  +--v-----v-------------------------+
+        | row_decoder |-> wordline_driver  |------>| 16 x edram_column                |
+        | 2-bit pre-  | | x16              |  WWL  |   16 x edram_cell (3T1C)         |
+        | decode, NAND| +------------------+------>|   rbl_precharge, sense_amp,      |
+        +-------------+                            |   write_driver                   |
+                                                   +--+----------------------+--------+
+                                                      |                      |
+                                   VREF --+-- 0.6 pF MIM                  Q[15:0]
 ```
 
 ## Results
@@ -82,14 +88,14 @@ The array of cells holds 45,800 bits per square millimetre (one bit in 21.85 um2
 
 ## Quick start
 
-The machine needs ngspice, Icarus Verilog (`iverilog` and `vvp`, version 12 or later for its SystemVerilog reals), Python 3.11 with NumPy, make and patch, and the project's sign-off command `signoff` on the PATH, with the SKY130 PDK under `$PDK_ROOT`. Each command below installs the Python packages it uses.
+The machine needs ngspice (with its XSPICE code models and the `ivlng` library of d_cosim), Icarus Verilog (`iverilog` and `vvp`, version 12 or later for its SystemVerilog reals), Yosys and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Python 3.11 with NumPy, make and patch, and the project's sign-off command `signoff` on the PATH, with the SKY130 PDK under `$PDK_ROOT`. Each command below installs the Python packages it uses.
 
 | task | command |
 |---|---|
 | run the main job, the whole-core workload at the typical corner | `make workload` |
 | pass the tests | `make test` |
 
-`make setup` installs pytest and gdstk at pinned versions, and `make layout` draws the column (`make workload` runs it first, since the drawn leaves are simulated from their layouts). `make test` runs the tests of the project's own scripts (stimulus, measurement, characterisation, the model and its runner, the setup and hold search). `make signoff` runs the whole sign-off, and `.ci/run` runs the tests and then `signoff run` on every configuration in `signoff/`. `make crossings`, `make vref-sweep`, `make setup-hold` (`records/edram.toml`) and `make model-records` run outside CI, and their results are recorded in the documents with the command that made them.
+`make setup` installs pytest and gdstk at pinned versions, `make layout` draws the column, and `make sequencer-netlist` runs the sequencer's flow (`make flow`, about 80 CPU seconds) and converts its routed netlist for ngspice. `make workload` runs both first, since the drawn leaves are simulated from their layouts and the sequencer from its routed gates. `make test` builds the sequencer's netlist too, and runs the tests of the project's own scripts (stimulus, measurement, characterisation, the model and its runner, the setup and hold search, the sequencer's schedule, benches and flow report, the netlist converter). `make build` runs the flow and compiles the sequencer's RTL for d_cosim (`make sequencer-cosim`). `make signoff` runs the whole sign-off, and `.ci/run` runs the tests and then `signoff run` on every configuration in `signoff/`. `make crossings`, `make vref-sweep`, `make setup-hold` and `make sequencer-records` (both in `records/edram.toml`) and `make model-records` run outside CI, and their results are recorded in the documents with the command that made them.
 
 ## Sign-off
 
@@ -111,6 +117,7 @@ The machine needs ngspice, Icarus Verilog (`iverilog` and `vvp`, version 12 or l
 | `edram_core` | `netlist/edram_core.spice` | the macro |
 | `edram_pair` | `netlist/edram_pair.spice` | the macro cut to two columns, for the retention and refresh benches |
 | `edram_model` | `model/edram_model.sv` | real-number model of the macro, its parameters written by `model/edram_params.py` from `model/characterisation.py` |
+| `refresh_sequencer` | `rtl/refresh_sequencer.sv` | slot counter, row pointer, registered outputs to the macro, write data on a gated clock; routed by `flow/run.sh` |
 
 ## Pins
 
@@ -128,12 +135,40 @@ The machine needs ngspice, Icarus Verilog (`iverilog` and `vvp`, version 12 or l
 
 CE, WE, REF, A and D are captured at the rising edge of CLK by registers whose clock runs four inverters behind CLK. A read runs while CLK is high and a write, or the write-back of a refresh, while CLK is low. The inputs of every bench change 5 ns after a rising edge and stay still for 15 ns. On the whole transistor core every input has a setup time of -0.141 ns and a hold time of 0.399 ns against CLK, the larger of ss_cold and ff_hot (`make setup-hold`, table in `doc/design_notes.rst`).
 
+## Refresh sequencer
+
+| pin | direction | function |
+|---|---|---|
+| CLK | in | the macro's clock |
+| RST_N | in | synchronous reset, active low |
+| REQ | in | a request in this cycle |
+| WE | in | 1 writes DIN, 0 reads into Q |
+| ADDR[3:0] | in | row address |
+| DIN[15:0] | in | write data |
+| READY | out | a request in this cycle is taken at the coming edge |
+
+The slot counter makes one edge in fifteen a refresh slot. At that edge the sequencer loads the macro's inputs with CE and REF set and A from its row pointer, and steps the pointer. READY is low in the cycle that ends on a refresh slot, and the user keeps its request on its pins until the next edge, which takes it. A request is taken at an edge where RST_N, READY and REQ are high, and reaches the macro one edge later, since every output to the macro comes from a register. One edge with RST_N low clears every output and sets READY. A reset sends the row pointer back to row 0, so the rows that were ahead of it wait longer than 4.8 us for their next refresh: up to 4.82 us (240 cycles and one slot) from the reset edge, on top of the time since their last refresh before it.
+
+The benches run the sequencer in three views:
+
+| bench | view of the sequencer | corners |
+|---|---|---|
+| `sequencer_bench` | RTL in Icarus around the real-number model | tt |
+| `sequencer_reset` | RTL alone in Icarus | none |
+| `sequencer_flow` | the reports of the stock OpenROAD flow run in the build | slow and fast Liberty |
+| `workload` | the routed gate netlist on the kit's cells as transistors, extracted from the kit's layout, with the routed nets' capacitance, on the macro's supply | tt |
+| `checkerboard` | RTL in Icarus through ngspice's d_cosim, its outputs through 500 ohm with 0.2 ns edges | all five |
+| `refresh`, `read_access`, `retention` | none, the bench drives the macro's pins | all five |
+
 ## Benches
 
 | bench | circuit | prints |
 |---|---|---|
-| `checkerboard` | whole core, checkerboard then its inverse in all rows, writes and reads alternating | `bits_correct`, `margin_mv` |
-| `workload` | whole core, seeded random words, a refresh cycle in every 15 with rows in order | `bits_correct`, `idd_ua`, `q_hold_errors`, `margin_mv` |
+| `checkerboard` | the sequencer's RTL through d_cosim and the whole core, checkerboard then its inverse in all rows, writes and reads alternating, refreshes from the sequencer | `bits_correct`, `margin_mv` |
+| `workload` | the sequencer's routed gates and the whole core on one supply, seeded random words, a refresh in every 15 cycles from the sequencer | `bits_correct`, `idd_ua`, `q_hold_errors`, `margin_mv` |
+| `sequencer_bench` | the sequencer's RTL around the real-number model, characterised at tt, seeded random traffic with two resets | `failures`, `reads_checked`, `longest_refresh_gap_us` |
+| `sequencer_reset` | the sequencer's RTL alone from unknown inputs, one reset edge, then traffic | `unknown_outputs` |
+| `sequencer_flow` | the reports of the sequencer's flow in the build | `route_violations`, `setup_slack_ns`, `hold_slack_ns` |
 | `read_access` | whole core, a row of 1s and a row of 0s that differ in every address bit, read in turn, then the row of 1s rewritten with 0s and read at once | `access_ns`, `rbl_margin_mv`, `wbl_move_mv`, `stored1_v`, `share_mv` |
 | `retention`, `retention_40us` | two columns, eight rows of 1s and 0s held with the write bitlines opposite and the clock stopped | `bit_errors`, `margin_mv` |
 | `refresh` | two columns, four rows starting at decayed levels in mixed data, refreshed and read back | `refresh_errors`, `restore_mv`, `margin_mv` |
@@ -145,7 +180,7 @@ CE, WE, REF, A and D are captured at the rising edge of CLK by registers whose c
 | `wbl_drive` | write driver alone into 25 fF, a write of 1, d toggling with the latch closed, a write of 0 | `settle_ns`, `hold_mv` |
 | `column_far` | the drawn column alone, a 1 and a 0 written and read in row 15 | `bit_errors`, `margin_mv` |
 
-Every bench drives its inputs through 500 ohm with 0.2 ns edges, CLK through 200 ohm and VREF through 1 kOhm, and loads every Q with 10 fF and a minimum inverter. The stimulus of the memory benches is written by `benches/stimulus.py` into `benches/stim/` (generated files, committed beside their generator) and the figures are computed from the saved waveforms by `benches/memory_post.py`, and those of the block benches by `benches/leaf_post.py`.
+Every bench drives its inputs through 500 ohm with 0.2 ns edges, CLK through 200 ohm and VREF through 1 kOhm, and loads every Q with 10 fF and a minimum inverter. In the checkerboard and the workload those inputs are the sequencer's user side (RST_N low for the first edge, then requests held through each cycle with READY low), and the macro's CE, WE, REF, A and D come from the sequencer: in the workload straight from its gates, in the checkerboard from d_cosim through the same 500 ohm and 0.2 ns edges, 5 ns after each rising edge. The macro sees a request one edge after the user, so both benches run two cycles longer than their operations. The stimulus of the memory benches is written by `benches/stimulus.py` into `benches/stim/` (generated files, committed beside their generator) and the figures are computed from the saved waveforms by `benches/memory_post.py`, and those of the block benches by `benches/leaf_post.py`.
 
 ## CPU time
 
