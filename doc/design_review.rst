@@ -80,8 +80,8 @@ The plan of the macro was reviewed before any circuit was drawn, by working conc
    * - S2
      - The refresh sequencer and the transistor core are never simulated together, and the core states no setup or hold time. A sequencer output that moves 0.4 ns after the clock at ff_hot would reach registers whose clock runs about four stages behind CLK.
      - high
-     - Not built yet. The sequencer must be simulated with the core in the whole-core benches, with its current counted, and its outputs constrained by the core's hold time, measured from CLK at the slow and fast corners.
-     - pending rows of the sequencer
+     - The core's setup (-0.141 ns) and hold (0.399 ns) are measured at ss_cold and ff_hot (``make setup-hold``), and the flow's SDC holds every output to the core to them at its slow and fast corners. Every output comes from a register and the reset is synchronous, so the outputs move only after a rising edge. The workload runs the routed gates with the core at tt and counts their current, and the checkerboard runs the RTL through d_cosim with the core at every corner.
+     - ``sequencer_hold`` and ``sequencer_setup`` from the flow; the workload (function_typical, supply_current) and the checkerboard at every corner
    * - C1
      - A row read as 1, written with 0 and read again at once leaves the node between the read device and the read select at 0 V, and that node shares its charge with RBL when RWL rises. At ff_hot the read-0 bitline sat 164 mV above VREF at SAE, against the 181 mV that read_access reported as its worst, because no bench read a row straight after its own rewrite.
      - medium
