@@ -8,6 +8,7 @@ database. The routing violations are the detailed router's metric, which its log
 import json
 import math
 import re
+import os
 import sys
 from pathlib import Path
 
@@ -107,6 +108,11 @@ def main(argv):
     print(f"route_violations = {figures['route_violations']}")
     for figure in SLACKS:
         print(f"{figure} = {figures[figure]:.4f}")
+
+    # the bench's own cpu for the project's cpu table; the flow's is the build's, in time.txt
+    if "SIGNOFF_DIR" in os.environ:
+        used = os.times()
+        (Path(os.environ["SIGNOFF_DIR"]) / "cpu_seconds.txt").write_text(f"{used.user + used.system:.2f}\n")
     return 0
 
 
