@@ -34,24 +34,24 @@ This cut of the design is the analog core on transistors, as hand-written SPICE,
 
 ## Results
 
-The figures below come from the PDK's models with junction areas on every device, and those of the model from the real-number model with parameters simulated from the blocks in the same run. The four leaves of the column (`edram_cell`, `rbl_precharge`, `sense_amp`, `write_driver`) are simulated from their extracted layouts (Magic, capacitance only), and the row decoder, wordline drivers, control and registers from their schematics with estimated wire loads. The sign-off tool prints such rows as "met on the schematic", because some blocks are still schematics. The table is the `spec` table of the whole `signoff run signoff/edram.toml` in the last `.ci/run` on a clean clone of commit 643f907 on 2026-12-25, which exited 0, with SIGNOFF OPEN for `edram` (every failure on the pending list) and SIGNOFF PASS for `leaves` and `column`. Against the CI run before it, the leaves' through-tracks are now ports (D1 in `doc/design_review.rst`), which moved read access at ss_cold from 4.9437 to 4.9429 ns, the worst margin from 216.09 to 217.31 mV, the lowest written 1 from 0.75412 to 0.75508 V and the supply current from 208.45 to 208.79 uA. "Where" is the corner (and Monte Carlo sample) of the worst figure. "Least" and "Greatest" span every corner and sample run for the row.
+The figures below come from the PDK's models with junction areas on every device, and those of the model from the real-number model with parameters simulated from the blocks in the same run. The four leaves of the column (`edram_cell`, `rbl_precharge`, `sense_amp`, `write_driver`) are simulated from their extracted layouts (Magic, capacitance only), and the row decoder, wordline drivers, control and registers from their schematics with estimated wire loads. In the workload the sequencer runs as its routed gate netlist on the kit's cells, each extracted from the kit's layout, with the routed nets' capacitance from the flow, and in the checkerboard as its RTL through d_cosim. The sign-off tool prints such rows as "met on the schematic", because some blocks are still schematics. The table is the `spec` table of the whole `signoff run signoff/edram.toml` in the last `.ci/run` on a clean clone of commit fe9f105 on 2026-12-25, which exited 0 with SIGNOFF PASS for `edram`, `leaves` and `column` and an empty `signoff/pending`. Against the CI run of 643f907 before the sequencer, the supply current rose from 208.79 to 269.14 uA with the sequencer's gates on the same supply, and every other transistor figure stayed the same. "Where" is the corner (and Monte Carlo sample) of the worst figure. "Least" and "Greatest" span every corner and sample run for the row. The rows of the sequencer's reset and flow are judged once, under the name of the typical corner: the reset test has no corner, and the flow's slack rows take the worse of its slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty, the setup at slow and the hold at fast.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| whole macro, seeded random words in 16 writes and 16 reads twice over, alternating at 50 MHz with refresh cycles, all 512 bits correct | at least 512 | 512 | bits | tt | 512 | 512 | met, column leaves extracted |
-| whole macro, checkerboard then its inverse, writes and reads alternating at 50 MHz, all 512 bits correct | at least 512 | 512 | bits | tt | 512 | 512 | met, column leaves extracted |
+| whole macro, seeded random words in 16 writes and 16 reads twice over, alternating at 50 MHz with refresh cycles, all 512 bits correct | at least 512 | 512 | bits | tt | 512 | 512 | met, column leaves and sequencer cells extracted |
+| whole macro, checkerboard then its inverse, writes and reads alternating at 50 MHz, all 512 bits correct | at least 512 | 512 | bits | tt | 512 | 512 | met, column leaves extracted, sequencer RTL through d_cosim |
 | clock to latched data, worst of a 0 and a 1, column extracted once drawn | at most 6 | 4.9429 | ns | ss_cold | 2.4514 | 4.9429 | met, column leaves extracted |
 | read bitline distance from the reference when the latch fires, worst of a 0 and a 1 | at least 100 | 217.31 | mV | ff_hot | 217.31 | 241.26 | met, column leaves extracted |
 | input offset of the sense amplifier, untrimmed, extracted latch once drawn | at most 15 | 9.9257 | mV | sf_hot, sigma of 30 samples | 7.3257 | 9.9257 | met, latch extracted |
 | both states read correctly after a 10 us hold with the write bitline at the opposite value and the wordlines idle | at most 0 | 0 | bits | ff_hot sample 1 | 0 | 0 | met, column leaves extracted |
 | as retention, after a 40 us hold | at most 0 | 0 | bits | ff_hot sample 1 | 0 | 0 | met, column leaves extracted (stretch) |
-| average supply current over the workload run, refresh running | at most 300 | 208.79 | uA | tt | 208.79 | 208.79 | met, column leaves extracted |
+| average supply current over the workload run, refresh running | at most 300 | 269.14 | uA | tt | 269.14 | 269.14 | met, column leaves and sequencer cells extracted |
 | read access of the real-number model against the transistors | at most 15 | 3.6611 | % | tt | 3.6611 | 3.6611 | met, model from extracted leaves and schematic control |
-| self-checking bench of the refresh sequencer around the macro model | at most 0 |  |  |  |  |  | not built (pending) |
-| outputs that are unknown after reset | at most 0 |  |  |  |  |  | not built (pending) |
-| routing violations after detailed route | at most 0 |  |  |  |  |  | not built (pending) |
-| worst setup slack over the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not built (pending) |
-| worst hold slack over the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not built (pending) |
+| self-checking bench of the refresh sequencer around the macro model | at most 0 | 0 |  | tt | 0 | 0 | met, RTL around the model characterised from extracted leaves and schematic control |
+| outputs that are unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met, RTL |
+| routing violations after detailed route | at most 0 | 0 |  | tt | 0 | 0 | met, routed netlist of the flow |
+| worst setup slack over the slow and fast corners, 5% derate | at least 0 | 1.0878 | ns | tt | 1.0878 | 1.0878 | met, routed netlist of the flow, slow and fast Liberty |
+| worst hold slack over the slow and fast corners, 5% derate | at least 0 | 0.1285 | ns | tt | 0.1285 | 0.1285 | met, routed netlist of the flow, slow and fast Liberty |
 | rows starting from decayed levels are refreshed back to written levels and read correctly before any rewrite | at most 0 | 0 | bits | tt | 0 | 0 | met, column leaves extracted |
 | Q at the end of each refresh cycle still holds the last user read | at most 0 | 0 | bits | tt | 0 | 0 | met, column leaves extracted |
 | a written 1 on the storage node after the write window, at least the gate voltage the read device is sized for | at least 0.72 | 0.75508 | V | fs_cold | 0.75508 | 1.2276 | met, column leaves extracted |
@@ -184,22 +184,27 @@ Every bench drives its inputs through 500 ohm with 0.2 ns edges, CLK through 200
 
 ## CPU time
 
-Every deck records the CPU seconds of its own ngspice process with `benches/cpu_time.py` (`cpu_seconds.txt` in its run folder), and the model bench records those of its ngspice children, and `python3 benches/cpu_table.py build/signoff/edram` sums them after a sign-off run. The table below was summed from the last CI run above (commit 643f907), in which `signoff` ran its decks in parallel on the machine's eight cores. The whole `.ci/run` took 24.6 minutes of wall time and 157.4 CPU minutes (9,273 s user and 173 s system, from `/usr/bin/time` around `.ci/run`), within the 200 CPU minutes that CI may take on two cores. The run of ca70703 before it, with the same decks and the same spec table, took 167.1 CPU minutes, which shows the spread of the host. The column "before" is the CI run of the previous decks on the same host (163.0 CPU minutes in all), which shows the speed of this run's host against that one on the benches that did not change.
+Every deck records the CPU seconds of its own ngspice process with `benches/cpu_time.py` (`cpu_seconds.txt` in its run folder), the model and sequencer benches record those of their ngspice and Icarus children, and `python3 benches/cpu_table.py build/signoff/edram` sums them after a sign-off run. The table below was summed from the last CI run above (commit fe9f105), in which `signoff` ran its decks in parallel on the machine's eight cores. The whole `.ci/run` took 41.1 minutes of wall time and 265.9 CPU minutes (15,677 s user and 279 s system, from `/usr/bin/time` around `.ci/run`). That is over the 200 CPU minutes that CI may take on two cores, and the host is the reason: the decks that did not change took 1.86 times as long as in the run of 643f907 (142.5 against 76.8 CPU minutes), so that run's decks would take about 290 CPU minutes here. The column "before" is that run of 643f907 (157.4 CPU minutes in all). In that run `sequencer_flow` did not yet record its own CPU (it reads two report files); it does from the next commit on.
 
 | bench | runs | CPU minutes | before |
 |---|---|---|---|
-| checkerboard | 5 | 57.2 | 54.7 |
-| model | 3 | 4.4 | new |
-| read_access | 5 | 12.0 | 10.9 |
-| refresh | 5 | 2.0 | 3.6 |
-| retention | 60 | 29.2 | 37.1 |
-| retention_40us | 30 | 14.5 | 20.4 |
-| sa_offset | 150 | 14.4 | 17.3 |
-| workload | 1 | 12.2 | 11.6 |
-| block benches of `leaves` and `column` | 25 | 0.3 | 0.4 |
-| total | 284 | 146.3 | 156.0 |
+| checkerboard | 5 | 76.4 | 57.2 |
+| model | 3 | 6.5 | 4.4 |
+| read_access | 5 | 13.5 | 12.0 |
+| refresh | 5 | 4.4 | 2.0 |
+| retention | 60 | 65.7 | 29.2 |
+| retention_40us | 30 | 31.9 | 14.5 |
+| sa_offset | 150 | 20.1 | 14.4 |
+| sequencer_bench | 1 | 1.9 | new |
+| sequencer_flow | 1 | not recorded | new |
+| sequencer_reset | 1 | 0.0 | new |
+| workload | 1 | 23.8 | 12.2 |
+| block benches of `leaves` and `column` | 25 | 0.4 | 0.3 |
+| total | 287 | 244.5 | 146.3 |
 
-The old benches took 141.5 CPU minutes against 155.6 before, so this run's host was about 9% faster. The model bench took 4.4 minutes at its three corners (about 55 s of block simulation at ff_hot and sf_hot, and 157 s at tt with the transistor read), and its planted fault reruns the bench at the three corners for 4.7 minutes, 9.1 minutes in all for the model. Icarus adds about 5 s a corner, not counted in the table. The rest of the 157.4 minutes is the planted refresh fault's five refresh runs (1.9 minutes), the tests, DRC, LVS and extraction. The CPU time of the same deck moves by about a fifth with the machine's load, so a figure near the budget should be read with that spread.
+The planted faults reran their benches for 1.8 minutes (`pointer_skips_row_15`, new), 4.1 minutes (`refresh_writes_data`, 1.9 before) and 6.9 minutes (`sense_delay_stage_long`, 4.7 before). The flow in the build took 1.4 CPU minutes (85.8 s, `build/flow/time.txt`). The rest is the tests, DRC, LVS and extraction, and Icarus in the model and sequencer benches (about 13 s at tt for `sequencer_bench`).
+
+The sequencer's share was measured on one host as well, with the decks of 643f907 and of fe9f105 at tt run side by side, so that both saw the same load. The workload took 859 s before and 1,366 s with the sequencer's gates (8.4 CPU minutes more), and the checkerboard 817 s before and 913 s with the sequencer through d_cosim (1.6 CPU minutes more a corner, about 8 for the five). With the sequencer's bench (1.9), its fault (1.8) and the flow (1.4), that is about 21.5 CPU minutes on this host, or about 11.6 at the speed of the host of 643f907. The CPU time of the same deck moves by about a fifth with the machine's load, so a figure near the budget should be read with that spread.
 
 ## Documents
 
