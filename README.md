@@ -184,7 +184,7 @@ Every bench drives its inputs through 500 ohm with 0.2 ns edges, CLK through 200
 
 ## CPU time
 
-Every deck records the CPU seconds of its own ngspice process with `benches/cpu_time.py` (`cpu_seconds.txt` in its run folder), the model and sequencer benches record those of their ngspice and Icarus children, and `python3 benches/cpu_table.py build/signoff/edram` sums them after a sign-off run. The table below was summed from the last CI run above (commit fe9f105), in which `signoff` ran its decks in parallel on the machine's eight cores. The whole `.ci/run` took 41.1 minutes of wall time and 265.9 CPU minutes (15,677 s user and 279 s system, from `/usr/bin/time` around `.ci/run`). That is over the 200 CPU minutes that CI may take on two cores, and the host is the reason: the decks that did not change took 1.86 times as long as in the run of 643f907 (142.5 against 76.8 CPU minutes), so that run's decks would take about 290 CPU minutes here. The column "before" is that run of 643f907 (157.4 CPU minutes in all). In that run `sequencer_flow` did not yet record its own CPU (it reads two report files); it does from the next commit on.
+Every deck records the CPU seconds of its own ngspice process with `benches/cpu_time.py` (`cpu_seconds.txt` in its run folder), the model and sequencer benches record those of their ngspice and Icarus children, and `python3 benches/cpu_table.py build/signoff/edram` sums them after a sign-off run. The table below was summed from the last CI run above (commit fe9f105), in which `signoff` ran its decks in parallel on the machine's eight cores. The whole `.ci/run` took 41.1 minutes of wall time and 265.9 CPU minutes (15,677 s user and 279 s system, from `/usr/bin/time` around `.ci/run`). That is over the 200 CPU minutes that CI may take on two cores, and the host is the reason: the decks that did not change took 1.86 times as long as in the run of 643f907 (142.5 against 76.8 CPU minutes), so that run's decks would take about 290 CPU minutes here. The column "before" is that run of 643f907 (157.4 CPU minutes in all). In that run `sequencer_flow` did not yet record its own CPU (it reads two report files). The CI run of the next commit, faf670b, in which it does and which changed nothing else but the documents, exited 0 with SIGNOFF PASS for all three configurations and the same spec table, in 40.6 minutes of wall time and 261.3 CPU minutes (15,424 s user and 252 s system). Its `cpu_table.py` sum is 240.3 CPU minutes for `edram`, with `sequencer_flow` at 0.0, the workload at 28.3, the checkerboard at 81.3, and the unchanged decks at 128.9 against 76.5 in the run of 643f907.
 
 | bench | runs | CPU minutes | before |
 |---|---|---|---|
