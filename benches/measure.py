@@ -26,14 +26,19 @@ class Waves:
         return self.columns[name]
 
 
-def run_ngspice(folder, deck="deck.sp", log="ngspice.log"):
-    """Run ngspice in batch on a deck in its folder; its exit code, CPU seconds and log text."""
+def run_tool(command, folder, log):
+    """Run a tool in a folder with its output in log; its exit code, CPU seconds and log text."""
     folder = Path(folder)
     with open(folder / log, "w") as out:
-        child = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-                                 stdin=subprocess.DEVNULL)
+        child = subprocess.Popen([str(part) for part in command], cwd=folder, stdout=out,
+                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
         _, status, usage = os.wait4(child.pid, 0)
     return os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime, (folder / log).read_text(errors="replace")
+
+
+def run_ngspice(folder, deck="deck.sp", log="ngspice.log"):
+    """Run ngspice in batch on a deck in its folder; its exit code, CPU seconds and log text."""
+    return run_tool(["ngspice", "-b", deck], folder, log)
 
 
 def read_waves(path):

@@ -2,7 +2,10 @@
 import os
 import pathlib
 import re
-import subprocess
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import measure  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "refresh_sequencer.sv"
@@ -20,16 +23,6 @@ class SimulationError(RuntimeError):
     pass
 
 
-def run(command, workdir, log):
-    """Run a tool in workdir with its output in log; its exit code, CPU seconds and output."""
-    workdir = pathlib.Path(workdir)
-    with open(workdir / log, "w") as out:
-        child = subprocess.Popen([str(part) for part in command], cwd=workdir, stdout=out,
-                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-        _, status, usage = os.wait4(child.pid, 0)
-    return os.waitstatus_to_exitcode(status), usage.ru_utime + usage.ru_stime, (workdir / log).read_text(errors="replace")
-
-
 def compile_testbench(workdir, top, sources, name=None):
     """Compile sources with Icarus into workdir, which also holds any include; the program and CPU seconds."""
     workdir = pathlib.Path(workdir).resolve()
@@ -37,7 +30,7 @@ def compile_testbench(workdir, top, sources, name=None):
     name = name or top
     program = workdir / f"{name}.vvp"
     program.unlink(missing_ok=True)
-    code, cpu_s, text = run([IVERILOG, "-g2012", "-I", workdir, "-s", top, "-o", program, *sources],
+    code, cpu_s, text = measure.run_tool([IVERILOG, "-g2012", "-I", workdir, "-s", top, "-o", program, *sources],
                             workdir, f"{name}.compile.log")
     if code != 0 or not program.exists():
         raise SimulationError(f"iverilog exited {code} on {top}:\n{text}")
@@ -47,7 +40,7 @@ def compile_testbench(workdir, top, sources, name=None):
 def simulate(program, workdir, plusargs, name):
     """Run a compiled testbench with +key=value arguments; its output and CPU seconds."""
     arguments = [f"+{key}={value}" for key, value in plusargs.items()]
-    code, cpu_s, text = run([VVP, "-n", program, *arguments], workdir, f"{name}.log")
+    code, cpu_s, text = measure.run_tool([VVP, "-n", program, *arguments], workdir, f"{name}.log")
     if code != 0 or "FATAL" in text:
         raise SimulationError(f"vvp exited {code} on {name}:\n{text[-4000:]}")
     return text, cpu_s
