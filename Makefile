@@ -82,7 +82,7 @@ sequencer-netlist: $(SEQUENCER_FLOW).spice
 $(SEQUENCER_FLOW).spice: $(SEQUENCER_FLOW).v $(SEQUENCER_FLOW).spef benches/gate_netlist.py
 	$(PYTHON) benches/gate_netlist.py $(SEQUENCER_FLOW).v $(SEQUENCER_FLOW).spef --out $@
 
-$(SEQUENCER_FLOW).v $(SEQUENCER_FLOW).spef: rtl/refresh_sequencer.sv flow/run.sh flow/config.mk flow/constraint.sdc
+$(SEQUENCER_FLOW).v $(SEQUENCER_FLOW).spef &: rtl/refresh_sequencer.sv flow/run.sh flow/config.mk flow/constraint.sdc
 	flow/run.sh
 
 sequencer-cosim: $(COSIM_VVP)
