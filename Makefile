@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/edram.toml
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all setup build layout stimulus tables test workload signoff model-records crossings vref-sweep setup-hold sequencer-records plots clean
+.PHONY: all setup build layout stimulus tables test workload signoff model-records crossings vref-sweep setup-hold workload-records sequencer-records plots clean
 
 all: build
 
@@ -53,9 +53,17 @@ vref-sweep: setup layout
 	-signoff sim $(CONFIG) read_access --corner ff_hot --at vref=1.68,1.76,1.82,1.86,1.90 --out build/vref_sweep/ff_hot
 	-signoff sim $(CONFIG) read_access --corner ss_cold --at vref=1.32,1.40,1.46,1.50,1.54 --out build/vref_sweep/ss_cold
 
-# setup and hold of every input against CLK on the whole core, outside CI; results go to doc/design_notes.rst
+# setup and hold of every input against CLK on the whole core at every corner, outside CI; results go to doc/design_notes.rst
+# one whole-core run holds about 2.4 GB, so -j 5 fits the five corners in memory beside light work
+SETUP_HOLD_JOBS ?= 2
+
 setup-hold: setup layout
-	signoff sim records/edram.toml setup_hold --corner ss_cold,ff_hot -j 2 --out build/setup_hold
+	signoff sim records/edram.toml setup_hold --corner tt,ss_cold,ff_hot,fs_cold,sf_hot -j $(SETUP_HOLD_JOBS) --out build/setup_hold
+
+# the workload with the routed sequencer's gates at the slow-cold and fast-hot corners, outside CI;
+# results go to doc/design_notes.rst
+workload-records: setup layout sequencer-netlist
+	signoff sim $(CONFIG) workload --corner ss_cold,ff_hot -j 2 --out build/workload_records
 
 # the model read for three times its own retention through the refresh sequencer, and again with the
 # refresh held off in a patched copy, outside CI; results go to doc/design_notes.rst
@@ -82,11 +90,16 @@ sequencer-netlist: $(SEQUENCER_FLOW).spice
 $(SEQUENCER_FLOW).spice: $(SEQUENCER_FLOW).v $(SEQUENCER_FLOW).spef benches/gate_netlist.py
 	$(PYTHON) benches/gate_netlist.py $(SEQUENCER_FLOW).v $(SEQUENCER_FLOW).spef --out $@
 
-$(SEQUENCER_FLOW).v $(SEQUENCER_FLOW).spef &: rtl/refresh_sequencer.sv flow/run.sh flow/config.mk flow/constraint.sdc
+$(SEQUENCER_FLOW).v $(SEQUENCER_FLOW).spef &: rtl/refresh_sequencer.sv flow/run.sh flow/config.mk flow/constraint.sdc \
+		$(wildcard flow/*.tcl) flow/drc_pins.py
 	flow/run.sh
 
 sequencer-cosim: $(COSIM_VVP)
 
+# the clock gate of the write data is the kit's own cell, from its functional Verilog
+KIT_VERILOG = $(or $(PDK_ROOT),/opt/pdk)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+
 $(COSIM_VVP): benches/sequencer_cosim.sv rtl/refresh_sequencer.sv
 	mkdir -p $(@D)
-	iverilog -g2012 -s sequencer_cosim -o $@ $^
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -s sequencer_cosim -o $@ $^ \
+		$(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v

@@ -12,9 +12,9 @@ checkerboard and its inverse written and read back at 50 MHz
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/refresh_sequencer.vvp"] delay=5n
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model to_pin dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
-aseq_in [clk rst_n req we addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15]
-+ [clk_bit rst_n_bit req_bit we_bit addr0_bit addr1_bit addr2_bit addr3_bit din0_bit din1_bit din2_bit din3_bit din4_bit din5_bit din6_bit din7_bit din8_bit din9_bit din10_bit din11_bit din12_bit din13_bit din14_bit din15_bit] to_logic
-aseq [clk_bit rst_n_bit req_bit we_bit addr0_bit addr1_bit addr2_bit addr3_bit din0_bit din1_bit din2_bit din3_bit din4_bit din5_bit din6_bit din7_bit din8_bit din9_bit din10_bit din11_bit din12_bit din13_bit din14_bit din15_bit]
+aseq_in [clk por_n rst_n req we addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15]
++ [clk_bit por_n_bit rst_n_bit req_bit we_bit addr0_bit addr1_bit addr2_bit addr3_bit din0_bit din1_bit din2_bit din3_bit din4_bit din5_bit din6_bit din7_bit din8_bit din9_bit din10_bit din11_bit din12_bit din13_bit din14_bit din15_bit] to_logic
+aseq [clk_bit por_n_bit rst_n_bit req_bit we_bit addr0_bit addr1_bit addr2_bit addr3_bit din0_bit din1_bit din2_bit din3_bit din4_bit din5_bit din6_bit din7_bit din8_bit din9_bit din10_bit din11_bit din12_bit din13_bit din14_bit din15_bit]
 + [ready_bit ce_bit we_core_bit ref_core_bit a0_bit a1_bit a2_bit a3_bit d0_bit d1_bit d2_bit d3_bit d4_bit d5_bit d6_bit d7_bit d8_bit d9_bit d10_bit d11_bit d12_bit d13_bit d14_bit d15_bit] sequencer
 aseq_out [ce_bit we_core_bit ref_core_bit a0_bit a1_bit a2_bit a3_bit d0_bit d1_bit d2_bit d3_bit d4_bit d5_bit d6_bit d7_bit d8_bit d9_bit d10_bit d11_bit d12_bit d13_bit d14_bit d15_bit]
 + [ce_drv we_core_drv ref_core_drv a0_drv a1_drv a2_drv a3_drv d0_drv d1_drv d2_drv d3_drv d4_drv d5_drv d6_drv d7_drv d8_drv d9_drv d10_drv d11_drv d12_drv d13_drv d14_drv d15_drv] to_pin

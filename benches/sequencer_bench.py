@@ -15,12 +15,13 @@ TESTBENCH = sequencer_sim.TESTBENCHES / "sequencer_tb.sv"
 TOP = "sequencer_tb"
 PERIOD_US = 0.02
 
-# two resets in the traffic, each with the pointer part way round the rows
-TRAFFIC = {"seed": 20261225, "cycles": 3000, "first_reset": 1300, "second_reset": 2071}
+TRAFFIC = {"seed": 20261225, "cycles": 4000, "resets": 18}
 
 FIGURES = [
     "failures", "reads_checked", "misread_words", "first_misread_edge", "requests", "refreshes", "held_cycles",
-    "idle_cycles", "resets", "reads_after_refresh", "same_row_pairs", "longest_refresh_gap_cycles", "edges",
+    "idle_cycles", "resets", "release_phases_covered", "longest_reset_cycles", "shortest_reset_cycles",
+    "reads_after_reset", "requests_in_reset", "held_into_reset", "reads_after_refresh", "same_row_pairs",
+    "longest_refresh_gap_cycles", "edges",
 ]
 
 
@@ -29,7 +30,8 @@ def run(params, workdir, plusargs, rtl=sequencer_sim.RTL, name="sequencer"):
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     edram_params.write_params(workdir / "edram_params.svh", params)
-    program, compile_s = sequencer_sim.compile_testbench(workdir, TOP, [TESTBENCH, rtl, sequencer_sim.MODEL], name)
+    sources = [TESTBENCH, sequencer_sim.MODEL, *sequencer_sim.rtl_sources(rtl)]
+    program, compile_s = sequencer_sim.compile_testbench(workdir, TOP, sources, name, sequencer_sim.KIT_DEFINES)
     text, simulate_s = sequencer_sim.simulate(program, workdir, plusargs, name)
     values = sequencer_sim.figures(text, FIGURES)
     values["longest_refresh_gap_us"] = values["longest_refresh_gap_cycles"] * PERIOD_US

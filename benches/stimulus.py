@@ -228,7 +228,10 @@ def pin_levels(op, width):
 
 def user_pin_levels(op, reset):
     active = op.kind in ("write", "read")
+
+    # the power-on reset and the warm reset fall together at the first edge
     levels = {
+        "por_n": int(not reset),
         "rst_n": int(not reset),
         "req": int(active),
         "we": int(op.kind == "write"),

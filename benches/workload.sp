@@ -12,7 +12,7 @@ vref_src vref_in 0 {vref}
 rvref vref_in vref 1k
 
 * refresh sequencer, routed gates on the core's supply
-xseq clk rst_n req we addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
+xseq clk por_n rst_n req we addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
 + ready ce we_core ref_core a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 vdd 0 refresh_sequencer
 
 xcore clk ce we_core ref_core a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vref vdd 0 edram_core

@@ -162,41 +162,41 @@ So the macro still reads with 7.0 mV of margin at ff_hot and 21.1 mV at ss_cold,
 Input setup and hold
 --------------------
 
-CE, WE, REF, A[3:0] and D[15:0] are each captured by a master-slave register on clkr, four inverters behind CLK. ``make setup-hold`` measures their setup and hold times against CLK on the whole transistor core with the drawn leaves extracted, as in the other whole-core benches, with ``signoff sim records/edram.toml setup_hold --corner ss_cold,ff_hot -j 2 --out build/setup_hold``. The inputs are driven through 500 Ohm with 0.2 ns edges and CLK through 200 Ohm, as in the memory benches. Each register must hold the new value after a setup edge and the old one after a hold edge by the end of the cycle, with no crossing of mid-supply beyond that change. ``benches/setup_hold.py`` bisects every pin at once, for a rising and a falling input, over 8 steps from +/-3 ns, so each figure is the passing side of a 0.023 ns bracket. Times are taken between the mid-supply crossings at the pins, and a negative setup means the input may still change after CLK rises.
+CE, WE, REF, A[3:0] and D[15:0] are each captured by a master-slave register on clkr, four inverters behind CLK. ``make setup-hold`` measures their setup and hold times against CLK on the whole transistor core with the drawn leaves extracted, as in the other whole-core benches, at the five corners, with ``signoff sim records/edram.toml setup_hold --corner tt,ss_cold,ff_hot,fs_cold,sf_hot -j 5 --out build/setup_hold`` (``make setup-hold SETUP_HOLD_JOBS=5``). The inputs are driven through 500 Ohm with 0.2 ns edges and CLK through 200 Ohm, as in the memory benches. Each register must hold the new value after a setup edge and the old one after a hold edge by the end of the cycle, with no crossing of mid-supply beyond that change. ``benches/setup_hold.py`` bisects every pin at once, for a rising and a falling input, over 8 steps from +/-3 ns, so each figure is the passing side of a 0.023 ns bracket. Times are taken between the mid-supply crossings at the pins, and a negative setup means the input may still change after CLK rises.
 
-.. list-table:: Setup and hold against the rising edge of CLK (ns)
+.. list-table:: Setup and hold of every input pin against the rising edge of CLK (ns)
    :header-rows: 1
 
-   * - Pins
-     - Setup, ss_cold
-     - Setup, ff_hot
-     - Hold, ss_cold
-     - Hold, ff_hot
-     - Setup for the SDC
-     - Hold for the SDC
-   * - CE, WE, REF
+   * - Corner
+     - Setup
+     - Hold
+     - CPU of ngspice (s)
+   * - tt
+     - -0.188
+     - 0.258
+     - 871
+   * - ss_cold
      - -0.305
-     - -0.141
      - 0.399
+     - 848
+   * - ff_hot
+     - -0.141
      - 0.188
-     - -0.141
-     - 0.399
-   * - A[3:0]
-     - -0.305
-     - -0.141
-     - 0.399
-     - 0.188
-     - -0.141
-     - 0.399
-   * - D[15:0]
-     - -0.305
-     - -0.141
-     - 0.399
-     - 0.188
-     - -0.141
-     - 0.399
+     - 843
+   * - fs_cold
+     - -0.258
+     - 0.305
+     - 852
+   * - sf_hot
+     - -0.165
+     - 0.211
+     - 845
+   * - worst, taken by the SDC
+     - -0.141 (ff_hot)
+     - 0.399 (ss_cold)
+     -
 
-Every pin passed and failed at the same offsets in every step, since all 23 registers are the same flop on the same clkr and every pin sees the same driver and load, so the D row stands for each bit. The SDC takes the larger value of the two corners. Hold is worst at ss_cold, where the insertion delay of clkr is longest, and setup is worst at ff_hot. Each corner took about 940 CPU seconds of ngspice in ten runs.
+Every pin passed and failed at the same offsets in every step at each corner, since all 23 registers are the same flop on the same clkr and every pin sees the same driver and load, so one row stands for CE, WE, REF, A[3:0] and D[15:0] alike. Hold is worst at ss_cold, where the insertion delay of clkr is longest, and setup is worst at ff_hot. The figures at ss_cold and ff_hot repeat those of the earlier run at those two corners to the last digit. The sequencer's constraints (``flow/constraint.sdc``) take the worst of the five corners for every output to the macro.
 
 Real-number model
 -----------------
@@ -305,21 +305,26 @@ When SAE fires on a read 0, RBL floats at VDD and dips by about 300 mV as the la
 Refresh sequencer
 -----------------
 
-The refresh sequencer (``rtl/refresh_sequencer.sv``) sits between the user and the core on the same clock. A slot counter runs from 0 to 14, and the edge at slot 14 is a refresh slot: the output registers load CE and REF set, WE clear and A from a 4-bit row pointer, and the pointer steps. Every row is therefore refreshed once in 240 cycles, 4.8 us at 50 MHz. READY is low for the cycle that ends on a refresh slot, and the user keeps its request on its pins until the next edge takes it. Every output comes from a register, so the core sees a request one clock after the user, and its inputs move only after a rising edge, where the flow holds them past the core's hold time. The 16 registers of the write data are clocked only at an edge that takes a write, or in reset, through a latch that is open while CLK is low and an AND gate, so half the registers rest in reads, refreshes and idle cycles. The reset is synchronous for the same reason as the registered outputs, and one edge with RST_N low clears CE, WE, REF, A, D and the counters and sets READY. A reset sends the pointer back to row 0, so the rows that were ahead of the old pointer wait up to 4.82 us from the reset edge, and longer from their last refresh.
+The refresh sequencer (``rtl/refresh_sequencer.sv``) sits between the user and the core on the same clock. A slot counter runs from 0 to 14, and the edge at slot 14 is a refresh slot: the output registers load CE and REF set, WE clear and A from a 4-bit row pointer, and the pointer steps. Every row is therefore refreshed once in 240 cycles, 4.8 us at 50 MHz. READY is low for the cycle that ends on a refresh slot, and the user keeps its request on its pins until the next edge takes it. Every output comes from a register, so the core sees a request one clock after the user, and its inputs move only after a rising edge, where the flow holds them past the core's hold time.
+
+Two synchronous resets split the state. The power-on reset (POR_N) gives the slot counter, the row pointer, READY and the outputs to the core their first state, and the core's contents are undefined after it. The warm reset (RST_N) clears only what faces the user: no request is taken at an edge where it is low, and the write data registers load 0. The slot counter and the pointer keep counting through a warm reset, and READY follows the slot counter at every edge, so the refresh runs on and no row waits longer than 4.8 us across a warm reset. Either reset must be held for one edge at least.
+
+The 16 registers of the write data are clocked through the kit's integrated clock gate (``sky130_fd_sc_hd__dlclkp_1``), whose enable is a taken write or either reset. Its latch is open while CLK is low, so its output cannot glitch, and half the registers rest in reads, refreshes and idle cycles. OpenSTA times the gate's GATE pin as a setup and hold check against CLK (see Flow below).
 
 Logic simulation
 ~~~~~~~~~~~~~~~~
 
-The command bench ``sequencer_bench`` (``benches/sequencer_bench.py``) runs ``rtl/refresh_sequencer.sv`` in Icarus with the real-number model as its macro, in the testbench ``rtl/tb/sequencer_tb.sv``. The model's parameters are characterised at the corner of the run by the model bench's own code, and the row ``sequencer_bench`` judges the run at tt. A seeded random user obeys READY and keeps a request on its pins while READY is low. Its 3,000 cycles contain writes and reads of random rows, a write and a read of one row twice back to back, requests for the row whose refresh slot comes next (which reach the macro one edge after its refresh), idle cycles, and a reset of one edge at cycles 1300 and 2071. The testbench checks at every edge:
+The command bench ``sequencer_bench`` (``benches/sequencer_bench.py``) runs ``rtl/refresh_sequencer.sv`` in Icarus, with the kit's functional Verilog of its cells for the clock gate, and the real-number model as its macro, in the testbench ``rtl/tb/sequencer_tb.sv``. The model's parameters are characterised at the corner of the run by the model bench's own code, and the row ``sequencer_bench`` judges the run at tt. A power-on reset of two edges (RST_N low with it) starts the run. A seeded random user then obeys READY and keeps a request on its pins while READY is low. Its 4,000 cycles contain writes and reads of random rows, a write and a read of one row twice back to back, requests for the row whose refresh slot comes next (which reach the macro one edge after its refresh), idle cycles, and 18 warm resets. The first warm reset lasts one edge. The next fifteen each end on one of the fifteen phases of the slot counter, taken from the refreshes that the testbench sees at the macro, and one of them is held for more than 100 cycles. The last two have random lengths. Random requests stay on the pins during a reset, a request is put on the pins in the cycle after each release, and that first request reads the row written last before the reset. The testbench checks at every edge, reset edges included:
 
-- every read word, on Q just before the next edge, against a reference memory,
-- that each operation at the macro's pins is the request taken at the edge before, so that none is lost or run twice,
-- that READY was low in exactly the cycle before each refresh at the macro, that a slot comes every 15 edges, and that the rows are refreshed in order from row 0 after each reset,
-- that no row goes longer than 241 cycles (4.82 us, one refresh period plus one slot) without a refresh, with the timer of every row restarted at the reset edge.
+- every read word, on Q just before the next edge, against a reference memory kept across every warm reset,
+- that each operation at the macro's pins is the request taken at the edge before, so that none is lost or run twice, and that no request is taken at an edge with RST_N low,
+- that READY was low in exactly the cycle before each refresh at the macro, that a refresh reaches the macro every 15 edges from the power-on reset on, and that the rows are refreshed in order,
+- that D at the macro is 0 after a warm reset until the next taken write,
+- that no row goes longer than 241 cycles (4.82 us) without a refresh. Every timer starts at the power-on reset and none restarts at a warm reset. The bound is the first refresh of row 15, 16 slots and the edge into the macro after the power-on reset; after that every row is refreshed every 240 cycles.
 
-Every miss adds one to ``failures``. The model's retention is milliseconds and the traffic rewrites every row often, so a missed refresh is seen by the order and timer checks, not by a read. A run that had no reset, no held request, no read of a row just refreshed, no back-to-back pair on one row or no idle cycle fails too.
+Every miss adds one to ``failures``. The model's retention is milliseconds and the traffic rewrites every row often, so a missed refresh is seen by the order and timer checks, not by a read. A run that missed one of its cases fails too: a slot phase with no release on it, no reset of 100 cycles, no read after a reset of a row written before it, no held request, no read of a row just refreshed, no back-to-back pair on one row or no idle cycle.
 
-The reset test ``sequencer_reset`` (``benches/sequencer_reset.py``, ``rtl/tb/sequencer_reset_tb.sv``) runs the RTL alone. Every input is unknown from the start and RST_N is low for the first clock edge only. Random requests follow, with WE, ADDR and DIN left unknown wherever the sequencer ignores them (DIN in a read, all three while REQ is low). Every output bit is sampled 1 ns after each of the 40 edges from the reset edge on and 1 ns before the next, through the refresh slots at edges 15 and 30 after the reset. Note that in simulation an edge with RST_N unknown takes the else branches and clears CE, WE and REF without a reset, so the test has no such edge.
+The reset test ``sequencer_reset`` (``benches/sequencer_reset.py``, ``rtl/tb/sequencer_reset_tb.sv``) runs the RTL alone. Every input is unknown from the start, and POR_N is low for the first edge only, with RST_N still unknown. Random requests follow, with REQ, WE, ADDR and DIN left unknown wherever the sequencer ignores them. A warm reset holds edges 29 to 33, across the cycle with READY low and the refresh slot at edge 31, with REQ, WE, ADDR and DIN unknown during it, and traffic follows it again. Every output bit is sampled 1 ns after each of the 70 edges and 1 ns before the next. At every rising edge the testbench also checks that the enable of every clock gate in the RTL is 0 or 1. Icarus takes a change from 0 to x on a gated clock as a rising edge, so a register behind a gate whose enable is unknown at the first edge would load the reset value in simulation although no reset reaches it. The script finds the instances of the kit's clock gates in the RTL, writes one check for each enable pin, and fails where the gate ``write_data_gate`` is absent or the count of checks is not one per gate and edge. The locked figure ``unknown_outputs`` is the sum of the unknown output bits and the unknown enables.
 
 From ``signoff sim signoff/edram.toml sequencer_bench --corner tt`` and ``signoff sim signoff/edram.toml sequencer_reset``:
 
@@ -331,32 +336,38 @@ From ``signoff sim signoff/edram.toml sequencer_bench --corner tt`` and ``signof
    * - ``sequencer_bench.failures``
      - 0
    * - words read and checked
-     - 1248
+     - 1,591
    * - requests taken, refreshes
-     - 2346, 199
-   * - cycles with a request held by READY
-     - 198
-   * - reads of a row just refreshed, back-to-back pairs on one row
-     - 77, 522
+     - 2,958, 266
+   * - warm resets, slot phases released on
+     - 18, 15 of 15
+   * - longest and shortest warm reset
+     - 110 and 1 cycles
+   * - reads after a reset of a row written before it
+     - 18
+   * - requests on the pins during a reset, requests held by READY into a reset
+     - 182, 9
    * - longest time of a row without a refresh
-     - 4.82 us (241 cycles, the last row after a reset)
+     - 4.82 us (241 cycles, row 15 after the power-on reset)
    * - CPU of ``sequencer_bench``
-     - 81.8 s (13.1 s of Icarus, the rest the characterisation's ngspice)
+     - 70.2 s (13.7 s of Icarus, the rest the characterisation's ngspice)
    * - ``sequencer_reset.unknown_outputs``
-     - 0 of 1920 bits sampled
+     - 0 (0 output bits of 3,360 sampled, 0 enables of 70 checked)
    * - CPU of ``sequencer_reset``
-     - 0.02 s
+     - 0.11 s
 
-The planted fault ``tests/faults/pointer_skips_row_15.patch`` wraps the row pointer at ``last_slot`` (14), the end of the slot count, in place of row 15, so row 15 is never refreshed. In a patched copy the bench gives ``failures = 15`` at tt: twelve refreshes of row 0 where row 15 was next, and row 15 overdue after the start and after each of the two resets, with no misread. Its longest time without a refresh is 18.62 us, and the run took 76.1 CPU seconds.
+The planted fault ``tests/faults/pointer_skips_row_15.patch`` wraps the row pointer at ``last_slot`` (14), the end of the slot count, in place of row 15, so row 15 is never refreshed. In a patched copy the bench gives ``failures = 18`` at tt: seventeen refreshes of row 0 where row 15 was next, and row 15 overdue once, with no misread. Its longest time without a refresh is 80.08 us, and the run took 75.3 CPU seconds.
+
+The planted fault ``tests/faults/write_data_reset_left_out.patch`` leaves the reset term out of the clock gate's enable, so neither reset clocks the write data registers. In a patched copy the reset test gives ``unknown_outputs = 128``: D is unknown in 8 samples from the power-on reset to the first write. A copy whose enable keeps only the warm reset term is unknown at the power-on edge; there Icarus loads 0 through the unknown gated clock and no output bit is unknown, and only the enable check fails it (``unknown_enables = 1``, in ``tests/test_sequencer_bench.py``).
 
 In front of the core
 ~~~~~~~~~~~~~~~~~~~~
 
-In the workload and the checkerboard the benches drive the sequencer's user side, and every CE, WE, REF, A and D of the core comes from the sequencer. RST_N is low for the first edge, and each request stays on the pins through a cycle with READY low. The core then captures an unknown word at the reset edge, an idle cycle at the next, and from the third edge on the user's operations with a refresh in every fifteenth slot, which ``tests/test_sequencer_schedule.py`` checks on the RTL against the committed stimulus.
+In the workload and the checkerboard the benches drive the sequencer's user side, and every CE, WE, REF, A and D of the core comes from the sequencer. POR_N and RST_N are low together for the first edge, and each request stays on the pins through a cycle with READY low. The core then captures an unknown word at the power-on edge, an idle cycle at the next, and from the third edge on the user's operations with a refresh in every fifteenth slot, which ``tests/test_sequencer_schedule.py`` checks on the RTL against the committed stimulus.
 
 The workload (tt) runs the routed netlist as transistors. ``benches/gate_netlist.py`` turns the flow's Verilog and SPEF into one subcircuit of the kit's cells, with each net's total capacitance from the SPEF as one capacitor to ground, and the sequencer's supplies on the bench's VDD, so its current is part of ``idd_ua``. Every kit cell that the netlist uses is listed in ``signoff/edram.toml`` with ``parasitics = "c"``, so that it is simulated from the kit's layout, extracted, because the kit's SPICE has no junction areas. A test fails when that list and the built netlist differ.
 
-The checkerboard (every corner) runs the RTL in Icarus through d_cosim. Its outputs pass through dac_bridges with 0.2 ns edges and 500 ohm, as the other benches drive the core, 5 ns after each rising edge (the d_cosim delay), where those benches move their inputs. That is 4.6 ns after the core's hold time and about 15 ns before its setup limit. ngspice tightens its truncation tolerance whenever an XSPICE device is present, so the deck keeps it at the other benches' value with ``xtrtol`` (``doc/notes/checkerboard_xspice_trtol.md``).
+The checkerboard (every corner) runs the RTL in Icarus through d_cosim, with the kit's functional Verilog of the clock gate. Its outputs pass through dac_bridges with 0.2 ns edges and 500 ohm, as the other benches drive the core, 5 ns after each rising edge (the d_cosim delay), where those benches move their inputs. That is 4.6 ns after the core's hold time and about 15 ns before its setup limit, so the checkerboard checks the function of the sequencer and the core together but cannot show the timing between them. The hold and setup of the sequencer's outputs at the core are shown by the flow's timing against the core's own setup and hold at the five corners, and on transistors by the workload, whose routed gates drive the core directly, at tt in CI and at ss_cold and ff_hot in the records below. ngspice tightens its truncation tolerance whenever an XSPICE device is present, so the deck keeps it at the other benches' value with ``xtrtol`` (``doc/notes/checkerboard_xspice_trtol.md``).
 
 Long reads through the sequencer
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

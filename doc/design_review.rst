@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the macro was reviewed before any circuit was drawn, by working concrete cases through it by hand from the PDK's model files and published device tables. No simulation was run for the review itself. The table keeps each finding with its failing case, its severity, the fix that went into the design and the run that now covers it. A second reading of the plan added S1 and S2, and a reading of the first cut of the circuit, run on patterns that are not the project's own, added C1 to C3. A reading of the drawn column added D1 to D3, and a reading of the plan for the model and the refresh sequencer added M1 to M6, of which M1, M2 and M6 are answered here and M3 to M5 wait for the sequencer.
+The plan of the macro was reviewed before any circuit was drawn, by working concrete cases through it by hand from the PDK's model files and published device tables. No simulation was run for the review itself. The table keeps each finding with its failing case, its severity, the fix that went into the design and the run that now covers it. A second reading of the plan added S1 and S2, and a reading of the first cut of the circuit, run on patterns that are not the project's own, added C1 to C3. A reading of the drawn column added D1 to D3, a reading of the plan for the model and the refresh sequencer added M1 to M6, and a reading of the landed sequencer, its flow and its benches added E1 to E5.
 
 .. list-table::
    :header-rows: 1
@@ -81,7 +81,7 @@ The plan of the macro was reviewed before any circuit was drawn, by working conc
      - The refresh sequencer and the transistor core are never simulated together, and the core states no setup or hold time. A sequencer output that moves 0.4 ns after the clock at ff_hot would reach registers whose clock runs about four stages behind CLK.
      - high
      - The core's setup (-0.141 ns) and hold (0.399 ns) are measured at ss_cold and ff_hot (``make setup-hold``), and the flow's SDC holds every output to the core to them at its slow and fast corners. Every output comes from a register and the reset is synchronous, so the outputs move only after a rising edge. The workload runs the routed gates with the core at tt and counts their current, and the checkerboard runs the RTL through d_cosim with the core at every corner.
-     - ``sequencer_hold`` and ``sequencer_setup`` from the flow; the workload (function_typical, supply_current) and the checkerboard at every corner
+     - ``sequencer_hold`` and ``sequencer_setup`` from the flow, against the core's setup and hold at all five corners (``make setup-hold``); the workload (function_typical, supply_current), whose routed gates drive the core directly, at tt in CI and at ss_cold and ff_hot in its records (``make workload-records``). The checkerboard runs the sequencer with the core at every corner, but its d_cosim moves the outputs 5 ns after the edge, so it shows their function and not their hold or setup at the core.
    * - C1
      - A row read as 1, written with 0 and read again at once leaves the node between the read device and the read select at 0 V, and that node shares its charge with RBL when RWL rises. At ff_hot the read-0 bitline sat 164 mV above VREF at SAE, against the 181 mV that read_access reported as its worst, because no bench read a row straight after its own rewrite.
      - medium
@@ -131,7 +131,7 @@ The plan of the macro was reviewed before any circuit was drawn, by working conc
      - A reset in the middle of traffic sends the pointer back to row 0, so a row just ahead of the old pointer waits up to 9.3 us, and a bench that checks 5 us across the reset fails a correct sequencer.
      - medium
      - Every row's timer restarts at the reset edge, with a bound of 241 cycles (4.82 us, one refresh period and one slot), and the README and the design notes state the longer wait after a reset.
-     - ``sequencer_bench``, whose traffic holds two resets and whose longest time without a refresh is 4.82 us, on the last row after a reset
+     - superseded by E1, which removes the longer wait: a warm reset no longer stops the refresh, and no timer restarts at it
    * - M5
      - A sequencer bench with no corner has no lawful source for the model's parameters, since benches share no results and the model takes no typed-in constants.
      - medium

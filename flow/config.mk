@@ -24,6 +24,9 @@ export SETUP_SLACK_MARGIN     = 0.1
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = flow/post_cts.tcl
 
+# the fanout limit's repair otherwise buffers with the kit's delay cells, three in a row on POR_N
+export DONT_USE_CELLS += sky130_fd_sc_hd__clkdlybuf4s* sky130_fd_sc_hd__dlygate4sd* sky130_fd_sc_hd__dlymetal6s*
+
 # conb_1 padding before every legalisation
 export PRE_DETAIL_PLACE_TCL            = flow/tie_padding.tcl
 export PRE_REPAIR_TIMING_POST_PLACE_TCL = flow/tie_padding.tcl

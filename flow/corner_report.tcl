@@ -9,14 +9,40 @@ source $::env(SEQUENCER_SDC)
 # a load set after the parasitics is timed wrongly until they are read again
 read_spef $::env(RESULTS_DIR)/6_final.spef
 
-set report [open $::env(CORNER_REPORT) w]
+source [file join [file dirname [info script]] sta_checks.tcl]
+constraints_complete
+set gate_pins [clock_gate_pins]
+
+set lines {}
 foreach corner $::env(CORNERS) {
     foreach {side figure} {max setup_slack_ns min hold_slack_ns} {
         report_checks -path_delay $side -corner $corner -fields {slew cap} -digits 3
-        set slack [worst_slack -corner $corner -$side]
-        puts $report [format "%s %s %.4f" $corner $figure $slack]
+        lappend lines [format "%s %s %.4f" $corner $figure [worst_slack -corner $corner -$side]]
+    }
+
+    # clock gates
+    foreach {side figure} {max gate_setup_slack_ns min gate_hold_slack_ns} {
+        lappend lines [format "%s %s %.4f" $corner $figure [gate_slack $gate_pins $corner $side]]
+    }
+
+    # user input budget
+    report_checks -from $::user_inputs -path_delay max -corner $corner -fields {slew cap} -digits 3
+
+    # electrical limits
+    dict for {check count} [limit_violations $corner] {
+        lappend lines [format "%s %s_violations %d" $corner $check $count]
     }
 }
+
+# antennas of the final database
+set antenna_nets [check_antennas -report_file $::env(ANTENNA_LOG)]
+if {![string is integer -strict $antenna_nets]} { error "check_antennas gave '$antenna_nets', not a count" }
+
+set report [open $::env(CORNER_REPORT) w]
+puts $report [join $lines "\n"]
+close $report
+set report [open $::env(ANTENNA_REPORT) w]
+puts $report "antenna_violations $antenna_nets"
 close $report
 
 # cells of the routed block, physical-only ones (tap, fill, decap) apart

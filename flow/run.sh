@@ -4,9 +4,9 @@ cd "$(dirname "$0")/.."
 start=$(date +%s.%N)
 
 # tools and kit
-for tool in yosys openroad make python3; do
+for tool in yosys openroad klayout make python3; do
     if ! command -v "$tool" >/dev/null 2>&1; then
-        echo "flow/run.sh: $tool is not on the PATH; the sequencer's flow needs the kit's yosys and openroad" >&2
+        echo "flow/run.sh: $tool is not on the PATH; the sequencer's flow needs yosys, openroad and klayout" >&2
         exit 1
     fi
 done
@@ -40,24 +40,44 @@ step() {
 step "$work/flow.log" "${orfs[@]}" finish
 
 results="$work/results/sky130hd/refresh_sequencer/base"
-cp "$results/6_final.v" "$work/refresh_sequencer.v"
-cp "$results/6_final.spef" "$work/refresh_sequencer.spef"
 
 # the stock reports give one slack for both corners, so each corner is timed again here
 # from the final database and SPEF with the committed constraints
 step "$work/corners.log" "${orfs[@]}" CORNER_REPORT="$work/corners.rpt" CELL_REPORT="$work/cells.rpt" \
-    run RUN_SCRIPT=flow/corner_report.tcl
+    ANTENNA_REPORT="$work/antenna.rpt" ANTENNA_LOG="$work/antenna.log" run RUN_SCRIPT=flow/corner_report.tcl
+times > "$work/times_flow.txt"
 
+# kit's deck on the final GDS: front end, back end and grid, one thread
+deck="$PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc"
+if [ ! -f "$deck" ]; then
+    echo "flow/run.sh: no KLayout DRC deck at $deck" >&2
+    exit 1
+fi
+# the deck takes a relative report path from the GDS's folder and exits 0 where it can't write it,
+# so both paths are absolute
+step "$work/drc_pins.log" klayout -b -r flow/drc_pins.py -rd source="$results/6_final.gds" -rd target="$work/drc.gds"
+step "$work/drc.log" klayout -b -r "$deck" -rd input="$PWD/$work/drc.gds" -rd top_cell=refresh_sequencer \
+    -rd report="$PWD/$work/drc.lyrdb" -rd feol=1 -rd beol=1 -rd offgrid=1 -rd thr=1
 times > "$work/times.txt"
+
 python3 - "$work" "$start" <<'PY'
 import re, sys, time
 work, start = sys.argv[1], float(sys.argv[2])
-lines = open(f"{work}/times.txt").read().split("\n")
-seconds = [int(m) * 60 + float(s) for m, s in re.findall(r"(\d+)m([\d.]+)s", lines[0] + " " + lines[1])]
-cpu = sum(seconds)
+
+def cpu(name):
+    lines = open(f"{work}/{name}").read().split("\n")
+    return sum(int(m) * 60 + float(s) for m, s in re.findall(r"(\d+)m([\d.]+)s", lines[0] + " " + lines[1]))
+
+flow, total = cpu("times_flow.txt"), cpu("times.txt")
 with open(f"{work}/time.txt", "w") as out:
-    out.write(f"cpu_s = {cpu:.1f}\nwall_s = {time.time() - start:.1f}\n")
+    out.write(f"cpu_s = {total:.1f}\nflow_cpu_s = {flow:.1f}\ndrc_cpu_s = {total - flow:.1f}\n"
+              f"wall_s = {time.time() - start:.1f}\n")
 PY
-cat "$work/corners.rpt" "$work/time.txt"
+python3 flow/flow_report.py "$work"
+cat "$work/time.txt"
+
+# the make targets, only once every report is read, so a failed run leaves none behind
+cp "$results/6_final.v" "$work/refresh_sequencer.v"
+cp "$results/6_final.spef" "$work/refresh_sequencer.spef"
 head -n 4 "$work/cells.rpt"
 echo "netlist $work/refresh_sequencer.v, parasitics $work/refresh_sequencer.spef"

@@ -1,5 +1,6 @@
 module refresh_sequencer (
     input  logic        clk,
+    input  logic        por_n,
     input  logic        rst_n,
     input  logic        req,
     input  logic        we,
@@ -20,55 +21,64 @@ module refresh_sequencer (
     logic [3:0] pointer;
 
     wire refresh_edge = slot == last_slot;
-    wire take = req && ready;
+    wire user_side_clear = !(por_n && rst_n);
+    wire take = !user_side_clear && req && ready;
 
-    // every output comes from a register and the reset is synchronous, so the macro's
-    // inputs move only just after a rising edge, where the flow holds them for its hold time
+    // refresh schedule
+    // only the power-on reset stops it, so no row waits longer than one refresh period across a
+    // warm reset, and READY drops before every refresh slot whatever RST_N does
     always_ff @(posedge clk) begin
-        if (!rst_n) begin
-            slot     <= '0;
-            pointer  <= '0;
-            ready    <= 1'b1;
+        if (!por_n) begin
+            slot    <= '0;
+            pointer <= '0;
+            ready   <= 1'b1;
+        end else begin
+            slot  <= refresh_edge ? '0 : slot + 4'd1;
+            ready <= slot != last_slot - 4'd1;
+            if (refresh_edge)
+                pointer <= pointer + 4'd1;
+        end
+    end
+
+    // macro inputs
+    // every output comes from a register and both resets are synchronous, so the macro's inputs
+    // move only just after a rising edge, where the flow holds them for its hold time
+    always_ff @(posedge clk) begin
+        if (!por_n) begin
             ce       <= 1'b0;
             we_core  <= 1'b0;
             ref_core <= 1'b0;
             a        <= '0;
+        end else if (refresh_edge) begin
+            ce       <= 1'b1;
+            we_core  <= 1'b0;
+            ref_core <= 1'b1;
+            a        <= pointer;
+        end else if (take) begin
+            ce       <= 1'b1;
+            we_core  <= we;
+            ref_core <= 1'b0;
+            a        <= addr;
         end else begin
-            slot  <= refresh_edge ? '0 : slot + 4'd1;
-            ready <= slot != last_slot - 4'd1;
-
-            if (refresh_edge) begin
-                ce       <= 1'b1;
-                we_core  <= 1'b0;
-                ref_core <= 1'b1;
-                a        <= pointer;
-                pointer  <= pointer + 4'd1;
-            end else if (take) begin
-                ce       <= 1'b1;
-                we_core  <= we;
-                ref_core <= 1'b0;
-                a        <= addr;
-            end else begin
-                ce       <= 1'b0;
-                we_core  <= 1'b0;
-                ref_core <= 1'b0;
-            end
+            ce       <= 1'b0;
+            we_core  <= 1'b0;
+            ref_core <= 1'b0;
         end
     end
 
-    // the write data registers clock only on a taken write or in reset, so half the registers
-    // rest in reads, idle cycles and refreshes; the enable latch is open while clk is low, so
-    // the gated clock cannot glitch
-    logic data_enable, data_enable_held;
-    assign data_enable = !rst_n || (take && we);
+    // write data
+    // the kit's integrated clock gate clocks these registers only on a taken write or in either
+    // reset, so they rest in reads, idle cycles and refreshes
+    logic data_enable, data_clk;
+    assign data_enable = user_side_clear || (take && we);
 
-    always_latch
-        if (!clk)
-            data_enable_held = data_enable;
-
-    wire data_clk = clk && data_enable_held;
+    sky130_fd_sc_hd__dlclkp_1 write_data_gate (
+        .GATE(data_enable),
+        .CLK (clk),
+        .GCLK(data_clk)
+    );
 
     always_ff @(posedge data_clk)
-        d <= rst_n ? din : '0;
+        d <= user_side_clear ? '0 : din;
 
 endmodule

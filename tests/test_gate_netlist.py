@@ -27,8 +27,31 @@ X0 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15
 .ends
 """
 
-HEADER = """module refresh_sequencer(clk, rst_n, req, we, addr, din, ready, ce, we_core, ref_core, a, d);
+# pin directions as the kit's blackbox Verilog gives them
+KIT_VERILOG = """module sky130_fd_sc_hd__dfxtp_1 (Q, CLK, D);
+    output Q  ;
+    input  CLK;
+    input  D  ;
+    supply1 VPWR;
+endmodule
+// a comment with module in it
+module sky130_fd_sc_hd__nor2_1 (
+    Y,
+    A,
+    B
+);
+    output Y;
+    input  A, B;
+endmodule
+module sky130_fd_sc_hd__conb_1 (HI, LO);
+    output HI;
+    output LO;
+endmodule
+"""
+
+HEADER = """module refresh_sequencer(clk, por_n, rst_n, req, we, addr, din, ready, ce, we_core, ref_core, a, d);
   input clk;
+  input por_n;
   input rst_n;
   input req;
   input we;
@@ -109,8 +132,8 @@ SPEF = """*SPEF "IEEE 1481-1998"
 """
 
 
-def convert(verilog=HEADER + BODY, spef=SPEF, kit=KIT):
-    return gate_netlist.convert(verilog, spef, kit)
+def convert(verilog=HEADER + BODY, spef=SPEF, kit=KIT, kit_verilog=KIT_VERILOG):
+    return gate_netlist.convert(verilog, spef, kit, kit_verilog)
 
 
 def lines_of(text):
@@ -122,7 +145,7 @@ def test_known_netlist():
     lines = lines_of(text)
     assert lines[0].split() == [".subckt", "refresh_sequencer", *gate_netlist.PORTS]
     assert lines[0].split()[-2:] == ["vdd", "vss"]
-    assert lines[0].split()[2:6] == ["clk", "rst_n", "req", "we"]
+    assert lines[0].split()[2:7] == ["clk", "por_n", "rst_n", "req", "we"]
     assert lines[1:5] == [
         "xslot_reg_2_ clk n__07_ vss vss vdd vdd n_slot_2_ sky130_fd_sc_hd__dfxtp_1",
         "x_31_ addr3 n_slot_2_ vss vss vdd vdd n__07_ sky130_fd_sc_hd__nor2_1",
@@ -168,6 +191,32 @@ def test_assign_joins_two_spef_nets():
 def test_netlist_faults(change, message):
     with pytest.raises(gate_netlist.NetlistError, match=message):
         convert(verilog=HEADER + BODY.replace(*change))
+
+
+@pytest.mark.parametrize("change, message", [
+    # the flop's data input left off, and on a net that nothing drives
+    ((".D(_07_),", ""), "input D of sky130_fd_sc_hd__dfxtp_1 is not connected"),
+    (("(.Y(_07_), .A(addr[3])", "(.Y(), .A(addr[3])"), "input D is on the net _07_, which no cell output"),
+    # an output port is no driver of the cell input it feeds
+    ((".A(addr[3])", ".A(ready)"), "input A is on the net ready"),
+])
+def test_undriven_cell_input_fails(change, message):
+    with pytest.raises(gate_netlist.NetlistError, match=message):
+        convert(verilog=HEADER + BODY.replace(*change))
+
+
+def test_unconnected_output_is_no_fault():
+    text = convert()
+    assert "nc_tie_HI" in text
+
+
+@pytest.mark.parametrize("change, message", [
+    (("    input  A, B;\n", "    input  A;\n"), "pin B of sky130_fd_sc_hd__nor2_1 has no direction"),
+    (("module sky130_fd_sc_hd__conb_1", "module sky130_fd_sc_hd__conb_2"), "no module in the kit's Verilog"),
+])
+def test_kit_verilog_faults(change, message):
+    with pytest.raises(gate_netlist.NetlistError, match=message):
+        convert(kit_verilog=KIT_VERILOG.replace(*change))
 
 
 def test_missing_port():
@@ -218,11 +267,12 @@ def test_empty_spef():
         convert(spef=SPEF.split("*D_NET")[0])
 
 
-def write_case(name, verilog=HEADER + BODY, spef=SPEF, kit=KIT):
+def write_case(name, verilog=HEADER + BODY, spef=SPEF, kit=KIT, kit_verilog=KIT_VERILOG):
     folder = CASES / f"gate_netlist_{name}"
     folder.mkdir(parents=True, exist_ok=True)
     paths = []
-    for file, text in (("sequencer.v", verilog), ("sequencer.spef", spef), ("kit.spice", kit)):
+    for file, text in (("sequencer.v", verilog), ("sequencer.spef", spef), ("kit.spice", kit),
+                       ("kit.v", kit_verilog)):
         if text is not None:
             (folder / file).write_text(text)
         paths.append(folder / file)
@@ -231,6 +281,7 @@ def write_case(name, verilog=HEADER + BODY, spef=SPEF, kit=KIT):
 
 def run_script(folder, paths, *extra):
     command = [sys.executable, str(SCRIPT), str(paths[0]), str(paths[1]), "--kit-spice", str(paths[2]),
+               "--kit-verilog", str(paths[3]),
                "--out", str(folder / "sequencer.spice"), *extra]
     return subprocess.run(command, capture_output=True, text=True, timeout=60)
 
@@ -241,12 +292,12 @@ def test_script_writes_subcircuit():
     done = run_script(folder, paths)
     assert done.returncode == 0, done.stderr
     assert (folder / "sequencer.spice").read_text() == gate_netlist.convert(
-        HEADER + BODY, SPEF, KIT, sources=" from sequencer.v and sequencer.spef")
+        HEADER + BODY, SPEF, KIT, KIT_VERILOG, sources=" from sequencer.v and sequencer.spef")
 
 
-@pytest.mark.parametrize("missing", [0, 1, 2])
+@pytest.mark.parametrize("missing", [0, 1, 2, 3])
 def test_script_fails_on_missing_file(missing):
-    texts = [HEADER + BODY, SPEF, KIT]
+    texts = [HEADER + BODY, SPEF, KIT, KIT_VERILOG]
     texts[missing] = None
     folder, paths = write_case(f"missing_{missing}", *texts)
     paths[missing].unlink(missing_ok=True)

@@ -7,15 +7,15 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-RTL = ROOT / "rtl" / "refresh_sequencer.sv"
 STIM = ROOT / "benches" / "stim"
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(Path(__file__).parent))
 
+import sequencer_sim  # noqa: E402
 import stimulus  # noqa: E402
 from test_stimulus import read_sources, transitions  # noqa: E402
 
-INPUTS = ["rst_n", "req", "we"] + [f"addr{bit}" for bit in range(4)] + [f"din{bit}" for bit in range(16)]
+INPUTS = ["por_n", "rst_n", "req", "we"] + [f"addr{bit}" for bit in range(4)] + [f"din{bit}" for bit in range(16)]
 EDGE_LINE = re.compile(r"edge (\d+) ce=([01x]) we=([01x]) ref=([01x]) a=([01x]{4}) d=([01x]{16})")
 
 
@@ -38,7 +38,7 @@ def verilog_bench(changes):
         "    wire [3:0] a;",
         "    wire [15:0] d;",
         "    integer edge_count = 0;",
-        "    refresh_sequencer sequencer (.clk(clk), .rst_n(rst_n), .req(req), .we(we),",
+        "    refresh_sequencer sequencer (.clk(clk), .por_n(por_n), .rst_n(rst_n), .req(req), .we(we),",
         "        .addr({addr3, addr2, addr1, addr0}),",
         "        .din({" + ", ".join(f"din{bit}" for bit in reversed(range(16))) + "}),",
         "        .ready(ready), .ce(ce), .we_core(we_core), .ref_core(ref_core), .a(a), .d(d));",
@@ -67,7 +67,8 @@ def run_rtl(name, changes):
     bench = folder / "schedule.v"
     bench.write_text(verilog_bench(changes))
     binary = folder / "schedule.vvp"
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(bench), str(RTL)],
+    done = subprocess.run(["iverilog", "-g2012", *sequencer_sim.KIT_DEFINES, "-o", str(binary), str(bench),
+                           *map(str, sequencer_sim.rtl_sources())],
                           capture_output=True, text=True, timeout=60)
     assert done.returncode == 0, done.stderr
     done = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=60)
@@ -172,7 +173,7 @@ def test_cosim_wrapper_follows_the_deck():
     wrapper = (ROOT / "benches" / "sequencer_cosim.sv").read_text()
     assert f"input  wire [0:{len(inputs) - 1}] pins_in" in wrapper
     assert f"output wire [0:{len(outputs) - 1}] pins_out" in wrapper
-    request = {"rst_n": 1, "req": 1, "we": 1, "addr1": 1, "addr3": 1, "din0": 1, "din15": 1}
+    request = {"por_n": 1, "rst_n": 1, "req": 1, "we": 1, "addr1": 1, "addr3": 1, "din0": 1, "din15": 1}
     driven = "".join(str(request.get(name, 0)) for name in names[1:])
     folder = CASES / "sequencer_wrapper"
     folder.mkdir(parents=True, exist_ok=True)
@@ -185,7 +186,8 @@ def test_cosim_wrapper_follows_the_deck():
         f"        pins_in[1:{len(inputs) - 1}] = {len(inputs) - 1}'b{driven}; #5 pins_in[0] = 1; #1\n"
         '        $display("out %b", pins_out);\n        $finish;\n    end\nendmodule\n')
     binary = folder / "wrapper.vvp"
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "benches" / "sequencer_cosim.sv"), str(RTL),
+    done = subprocess.run(["iverilog", "-g2012", *sequencer_sim.KIT_DEFINES, "-o", str(binary),
+                           str(ROOT / "benches" / "sequencer_cosim.sv"), *map(str, sequencer_sim.rtl_sources()),
                            str(folder / "wrapper_tb.v")], capture_output=True, text=True, timeout=60)
     assert done.returncode == 0, done.stderr
     done = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=60)

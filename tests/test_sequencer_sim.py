@@ -88,3 +88,46 @@ def test_missing_simulator_fails(monkeypatch):
     monkeypatch.setattr(sequencer_sim, "IVERILOG", "nokit-iverilog")
     with pytest.raises(FileNotFoundError):
         sequencer_sim.compile_testbench(CASES, "broken", [CASES / "broken.sv"])
+
+
+# kit cells and clock gates
+def test_missing_kit_models_fail(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(CASES / "nokit"))
+    with pytest.raises(SimulationError, match="PDK_ROOT"):
+        sequencer_sim.kit_cells()
+    with pytest.raises(SimulationError, match="PDK_ROOT"):
+        sequencer_sim.clock_gates()
+
+
+def test_kit_clock_gates_and_their_enables():
+    cells = sequencer_sim.clock_gate_cells()
+    assert cells["sky130_fd_sc_hd__dlclkp_1"] == ["GATE"]
+    assert cells["sky130_fd_sc_hd__sdlclkp_4"] == ["GATE", "SCE"]
+    assert "sky130_fd_sc_hd__dfxtp_1" not in cells
+
+
+def gate_source(body):
+    CASES.mkdir(parents=True, exist_ok=True)
+    path = CASES / "gates.sv"
+    path.write_text(f"module gates (input logic clk, a, b);\n{body}endmodule\n")
+    return path
+
+
+def test_every_clock_gate_is_found():
+    path = gate_source("    // sky130_fd_sc_hd__dlclkp_1 in a comment is no gate\n"
+                       "    sky130_fd_sc_hd__dlclkp_1 first (.GATE(a), .CLK(clk), .GCLK());\n"
+                       "    sky130_fd_sc_hd__sdlclkp_2 second(.SCE(b), .GATE(a), .CLK(clk), .GCLK());\n"
+                       "    sky130_fd_sc_hd__and2_1 other (.A(a), .B(b), .X());\n")
+    assert sequencer_sim.clock_gates(path) == [("first", "sky130_fd_sc_hd__dlclkp_1", ["GATE"]),
+                                               ("second", "sky130_fd_sc_hd__sdlclkp_2", ["GATE", "SCE"])]
+
+
+def test_clock_gate_in_an_unread_form_fails():
+    path = gate_source("    sky130_fd_sc_hd__dlclkp_1 first (.GATE(a), .CLK(clk), .GCLK());\n"
+                       "    sky130_fd_sc_hd__dlclkp_1 \\second  (.GATE(b), .CLK(clk), .GCLK());\n")
+    with pytest.raises(SimulationError, match="2 times, but only 1"):
+        sequencer_sim.clock_gates(path)
+
+
+def test_the_sequencer_has_its_clock_gate():
+    assert sequencer_sim.clock_gates() == [("write_data_gate", "sky130_fd_sc_hd__dlclkp_1", ["GATE"])]

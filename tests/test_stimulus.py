@@ -253,7 +253,7 @@ def wanted_user_pins(user, edges):
     for k in range(edges):
         waiting = [n for n, at in enumerate(taken) if at >= k]
         op = user[waiting[0]] if waiting and k > 0 else Op("idle")
-        levels = {"rst_n": int(k > 0), "req": int(op.kind != "idle"), "we": int(op.kind == "write")}
+        levels = {"por_n": int(k > 0), "rst_n": int(k > 0), "req": int(op.kind != "idle"), "we": int(op.kind == "write")}
         levels.update({f"addr{bit}": op.row >> bit & 1 for bit in range(4)})
         levels.update({f"din{bit}": op.word >> bit & 1 for bit in range(16)})
         pins.append(levels)
@@ -277,6 +277,7 @@ def test_include_reset_and_held_request():
     tracks = read_sources(stimulus.include_text("workload"))
     assert level(tracks["rst_n"], 10.0) == 0 and level(tracks["rst_n"], 14.99) == 0
     assert level(tracks["rst_n"], 15.1) == pytest.approx(0.5) and level(tracks["rst_n"], 15.2) == 1
+    assert level(tracks["por_n"], 14.99) == 0 and level(tracks["por_n"], 15.2) == 1
     assert level(tracks["req"], 10.0) == 0 and level(tracks["req"], 30.0) == 1
 
     # edge 15 is the first refresh slot, so the request on the pins at edge 15 is taken at edge 16
