@@ -369,12 +369,44 @@ The workload (tt) runs the routed netlist as transistors. ``benches/gate_netlist
 
 The checkerboard (every corner) runs the RTL in Icarus through d_cosim, with the kit's functional Verilog of the clock gate. Its outputs pass through dac_bridges with 0.2 ns edges and 500 ohm, as the other benches drive the core, 5 ns after each rising edge (the d_cosim delay), where those benches move their inputs. That is 4.6 ns after the core's hold time and about 15 ns before its setup limit, so the checkerboard checks the function of the sequencer and the core together but cannot show the timing between them. The hold and setup of the sequencer's outputs at the core are shown by the flow's timing against the core's own setup and hold at the five corners, and on transistors by the workload, whose routed gates drive the core directly, at tt in CI and at ss_cold and ff_hot in the records below. ngspice tightens its truncation tolerance whenever an XSPICE device is present, so the deck keeps it at the other benches' value with ``xtrtol`` (``doc/notes/checkerboard_xspice_trtol.md``).
 
+The routed gates' timing at the core is shown on transistors at the corners where it is tightest by ``make workload-records``, outside CI: ``signoff sim signoff/edram.toml workload --corner ss_cold,ff_hot -j 2 --out build/workload_records``, on the final routed netlist, which took 18.9 minutes of wall time. At ss_cold the clock of the core's input registers is latest against the sequencer's outputs (the core's hold of 0.399 ns), and at ff_hot the sequencer's cells are fastest.
+
+.. list-table:: Workload with the routed sequencer, outside CI
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - bits read correctly
+     - 512 of 512
+     - 512 of 512
+     - 512 of 512
+   * - Q held through each refresh cycle (``q_hold_errors``)
+     - 0
+     - 0
+     - 0
+   * - average supply current (uA)
+     - 265.87
+     - 228.37
+     - 352.94
+   * - smallest bitline margin (mV)
+     - 224.51
+     - 231.28
+     - 234.67
+   * - CPU of ngspice (s)
+     - 1,107
+     - 1,112
+     - 1,120
+
+The tt column is a run of the same deck on the same netlist (``signoff sim signoff/edram.toml workload --corner tt``), which CI repeats. The supply current's limit of 300 uA is the specification's at typical (1.8 V, 27 C) alone, which the tt run meets. At ff_hot (1.98 V, 85 C) the current is 352.94 uA. The limit does not apply there, but ``signoff sim`` prints the row as missed at that corner. Against 269.14 uA with the first cut's latch and AND gate, the tt current with the kit's clock gate and the fanout repair is 265.87 uA.
+
 Long reads through the sequencer
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make sequencer-records`` runs the bench ``sequencer_records`` of ``records/edram.toml`` at ff_hot and sf_hot (``signoff sim records/edram.toml sequencer_records --corner ff_hot,sf_hot -j 2 --out build/sequencer_records``). At each corner ``benches/sequencer_records.py`` characterises the model, runs the model bench's retention run for the model's own retention, and then runs the sequencer testbench for three times that retention. Every row is written once with a seeded random word, and the user then only reads, one row every 16 cycles in turn, so that each row is read about once in its refresh period. Every read word is checked. The same run is repeated on a copy of the RTL patched with ``records/refresh_held_off.patch``, in which each refresh slot still takes READY low but leaves CE and REF low. The two runs go side by side. A read costs about 8 ms of CPU in Icarus, which is why the user does not read in every cycle.
 
-From ``make sequencer-records`` on the RTL with the gated write data, which took 13.7 minutes of wall time and 1,943 CPU seconds (``/usr/bin/time``). The RTL before the gate gave the same counts, words and times of misread:
+From ``make sequencer-records`` on the RTL with the power-on and warm resets and the kit's clock gate, which took 12.1 minutes of wall time and 1,705 CPU seconds (``/usr/bin/time``). The two earlier cuts of the RTL gave the same counts and times of misread; the words of the first misread differ, since the testbench's power-on reset moves its seeded traffic:
 
 .. list-table:: Reads for three times the model's retention
    :header-rows: 1
@@ -401,20 +433,20 @@ From ``make sequencer-records`` on the RTL with the gated write data, which took
      - 24,922
      - 15,702
    * - held off: first misread
-     - 4.67 ms, row 4 read 0x00EC for 0xAAEF
-     - 2.82 ms, row 10 read 0x04E4 for 0xCEE6
+     - 4.67 ms, row 4 read 0x8079 for 0xA8FB
+     - 2.82 ms, row 10 read 0x5050 for 0x59D2
    * - CPU: characterisation and retention run
-     - 79 s
-     - 82 s
+     - 51 s
+     - 51 s
    * - CPU and wall time: refreshing run
-     - 735 s, 735 s
-     - 507 s, 507 s
+     - 672 s, 672 s
+     - 465 s, 465 s
    * - CPU and wall time: held-off run
-     - 311 s, 311 s
-     - 219 s, 219 s
+     - 272 s, 272 s
+     - 187 s, 187 s
    * - CPU: whole bench
-     - 1,125 s
-     - 808 s
+     - 995 s
+     - 703 s
 
 With the sequencer refreshing, no word read wrong at either corner in three times the model's retention. With the refresh held off, the first misread comes a little after the model's own retention, because the write bitlines here hold the last word written, not the opposite of every stored bit as in the retention run. From then on every row reads wrong but row 15, whose bits sit under write bitlines that still hold its own word. Times are from the start of the run, whose writes end by 0.4 us. The held-off runs also fail every refresh check, as they must.
 
@@ -423,11 +455,13 @@ Flow
 
 ``make flow`` takes ``rtl/refresh_sequencer.sv`` through the kit's OpenROAD flow (ORFS, platform sky130hd) with ``flow/run.sh`` and ``flow/config.mk``, in ``build/flow``, and ``make build`` runs it. The flow times and repairs two corners in one session. The slow corner reads ``sky130_fd_sc_hd__ss_n40C_1v60``, the library nearest below the core's ss_cold supply of 1.62 V at -40 C. The fast corner reads ``sky130_fd_sc_hd__ff_n40C_1v95``, the nearest below 1.98 V. At that supply the cells are faster at -40 C than at 100 C under light loads, so hold is timed on the quickest cells in the kit, which covers the core's ff_hot too. Timing repair keeps a margin of 0.1 ns on setup and on hold. After the clock tree is built, ``flow/post_cts.tcl`` reads the constraints again, so that the user's port budgets follow the tree, and then repairs timing.
 
-Three settings of the flow are chosen for the supply current, which the workload counts with the core's. The ports are left unbuffered (``DONT_BUFFER_PORTS``), the clock tree is built of clkbuf_2 (``CTS_BUF_LIST``), and the cells are placed at 50% utilisation, so that the clock wires stay short. The stock flow first gave 179 cells, with a clkdlybuf4s15_1 on every port and five clkbuf_16 in the tree, and the sequencer drew 110 uA in the workload at tt. Each routed netlist was also run alone in a scratch ngspice deck on the kit's SPICE cells (no layout extraction) at tt, under the workload's user-side stimulus, with a supply of its own for each kind of cell. The stock netlist drew 75.8 uA from 100 ns to 1.4 us (30.3 uA in the clock tree, 23.3 uA in the registers, 8.3 uA in the port buffers, 13.9 uA in the other gates). With these settings and the gated write data, the committed one drew 40.3 uA from 100 to 800 ns (13.2, 19.5, none and 7.6 uA).
+Three settings of the flow are chosen for the supply current, which the workload counts with the core's. The ports are left unbuffered (``DONT_BUFFER_PORTS``), the clock tree is built of clkbuf_2 (``CTS_BUF_LIST``), and the cells are placed at 50% utilisation, so that the clock wires stay short. The stock flow first gave 179 cells, with a clkdlybuf4s15_1 on every port and five clkbuf_16 in the tree, and the sequencer drew 110 uA in the workload at tt. Each routed netlist was also run alone in a scratch ngspice deck on the kit's SPICE cells (no layout extraction) at tt, under the workload's user-side stimulus, with a supply of its own for each kind of cell. The stock netlist drew 75.8 uA from 100 ns to 1.4 us (30.3 uA in the clock tree, 23.3 uA in the registers, 8.3 uA in the port buffers, 13.9 uA in the other gates). With these settings and the write data behind the first cut's latch and AND gate, the netlist drew 40.3 uA from 100 to 800 ns (13.2, 19.5, none and 7.6 uA). The kit's clock gate and the fanout repair replaced that netlist (below), and its current is measured again only as part of the workload's.
 
-The stock reports give one slack for both corners. The script therefore times each corner again from the final database and its SPEF with the committed constraints, and writes ``build/flow/corners.rpt`` and ``build/flow/cells.rpt``. It leaves the routed netlist without power pins in ``build/flow/refresh_sequencer.v`` and its parasitics in ``build/flow/refresh_sequencer.spef``, which the workload reads. The bench ``sequencer_flow`` (``flow/flow_report.py build/flow``) reads the reports of that run, and never runs the flow itself. It prints the worst setup and hold slack over the two corners and the detailed router's count of violations, which must agree with its log.
+The stock reports give one slack for both corners. The script therefore times each corner again from the final database and its SPEF with the committed constraints (``flow/corner_report.tcl`` and ``flow/sta_checks.tcl``), and writes ``build/flow/corners.rpt``, ``build/flow/antenna.rpt`` and ``build/flow/cells.rpt``. At each corner it reports the worst setup and hold slack of the block, the worst setup and hold slack of the paths that end at the GATE pin of every kit clock gate (OpenSTA times that pin as a setup and hold check against CLK, not as an inferred gating check), and the pins over their slew, capacitance and fanout limits. The run stops where it finds no clock gate, a gate with no path into GATE, a limit that is not set at a corner, or any warning of ``check_setup`` (a port without a delay, for example). ``check_antennas`` runs on the final database. The kit's KLayout deck (``sky130A_mr.drc``, front end, back end and grid rules, one thread) then checks the final GDS. The deck reads metal from its drawing datatype, and the flow writes the block's pins on the pin datatype alone, so ``flow/drc_pins.py`` copies them to the drawing datatype in a run-time copy first. The script leaves the routed netlist without power pins in ``build/flow/refresh_sequencer.v`` and its parasitics in ``build/flow/refresh_sequencer.spef``, which the workload reads, once every report has been read.
 
-The constraints in ``flow/constraint.sdc`` time the clock CLK at 20 ns with a 5% derate, early and late, on cells and nets.
+The bench ``sequencer_flow`` (``flow/flow_report.py build/flow``) reads the reports of that run, and never runs the flow itself. It prints the worst setup and hold slack over the two corners, the same for the clock gate's GATE pin, the larger corner's count of slew, capacitance and fanout violations, the antenna violations (which must agree with the log's count) and the DRC errors summed over the markers of KLayout's report, whose deck, top cell and rule groups it checks. The detailed router's count of violations must agree with its log. A report that is missing, garbled or short of a corner fails the bench.
+
+The constraints in ``flow/constraint.sdc`` time the clock CLK at 20 ns with a 5% derate, early and late, on cells and nets. The kit's Liberty sets no fanout limit, so the constraints set one of 10.
 
 .. list-table:: Port constraints of the sequencer
    :header-rows: 1
@@ -437,11 +471,11 @@ The constraints in ``flow/constraint.sdc`` time the clock CLK at 20 ns with a 5%
      - Min delay (ns)
      - From
      - Reason
-   * - RST_N, REQ, WE, ADDR, DIN
-     - 8.0
+   * - POR_N, RST_N, REQ, WE, ADDR, DIN
+     - 16.5
      - 0.2
      - mean clock arrival at the registers
-     - The user's registers are on the same tree. Their outputs settle 8 ns into the cycle at the latest (the testbenches drive them 5 ns after the edge), so that REQ and WE reach the enable latch of the write data before it opens at the falling edge, and they move no earlier than a clock-to-Q.
+     - The user's registers are on the same tree, and their outputs move no earlier than a clock-to-Q. The clock gate takes its enable at the rising edge, so REQ and WE need settle only by its setup time. 16.5 ns is the latest input delay at which every input path meets setup at the slow corner (17.04 ns, set by RST_N into GATE), less a margin of 0.1 ns and rounded down to 0.5 ns. The user's setup time is therefore 3.5 ns before the rising edge of CLK at the registers.
    * - READY
      - 10.0
      - -0.1
@@ -451,33 +485,32 @@ The constraints in ``flow/constraint.sdc`` time the clock CLK at 20 ns with a 5%
      - -0.141
      - -0.399
      - CLK at the port
-     - The core's setup time is -0.141 ns (ff_hot) and its hold time 0.399 ns (ss_cold), the larger of the two corners in each case. The core's CLK is driven from the clock source, not from the sequencer's tree.
+     - The core's setup time is -0.141 ns (ff_hot) and its hold time 0.399 ns (ss_cold), the largest of the five corners in each case (see Input setup and hold). The core's CLK is driven from the clock source, not from the sequencer's tree.
 
 The user's inputs are driven by a buf_2 and READY is loaded with 10 fF. Each output to the core carries 5 fF. Every one of these pins of the core drives the D pin of one master-slave register (``cells/dff.spice``), which loads it with 3.9 fF (the charge drawn over a 1.8 V step with the master open, in an ngspice transient at tt). The remainder is left for the wire.
+
+At 16.5 ns the input paths of the slow corner keep these setup slacks: RST_N 0.542 ns (into GATE), POR_N 0.973 ns (into an A register), REQ 1.877 ns and WE 1.915 ns (into GATE), ADDR about 2.56 ns and DIN about 2.78 ns (into their registers). Counted from CLK at the port, the user's 3.5 ns is about 2.3 ns at the slow corner, whose tree has a latency of 1.17 ns, and 3.1 ns at the fast corner (0.40 ns). The hold of the inputs keeps at least 0.227 ns of slack at the fast corner.
 
 .. list-table:: Routed sequencer, one run of ``make flow``
    :header-rows: 1
 
-   * - Corner
-     - Setup slack (ns)
-     - Hold slack (ns)
-     - Routing violations
-     - Cells
-     - Cell area (um2)
-     - CPU (s)
-   * - slow (ss, 1.60 V, -40 C)
-     - 1.088
-     - 0.297
-     - 0
-     - 107
-     - 1134
-     - 77
-   * - fast (ff, 1.95 V, -40 C)
-     - 1.750
-     - 0.128
-     - 0
-     - 107
-     - 1134
-     - 77
+   * - Figure
+     - Slow (ss, 1.60 V, -40 C)
+     - Fast (ff, 1.95 V, -40 C)
+   * - setup slack (ns)
+     - 0.542 (RST_N into GATE)
+     - 2.696 (the same path)
+   * - hold slack (ns)
+     - 0.248 (DIN[10] into its register)
+     - 0.141 (the READY register to its port)
+   * - GATE setup slack (ns)
+     - 0.542 (RST_N)
+     - 2.696 (RST_N)
+   * - GATE hold slack (ns)
+     - 1.309 (WE)
+     - 0.567 (WE)
+   * - slew, capacitance and fanout violations
+     - 0, 0, 0
+     - 0, 0, 0
 
-Both corners come from the same run, which took 77 s of CPU and 67 s of wall time on two threads. The worst setup path runs from RST_N to the enable latch of the write data, within the 8 ns input budget; the gating check behind the latch has 8.3 ns. The worst hold path is READY at the fast corner, and the outputs to the core hold past its 0.399 ns through the clock tree's latency and the registers' own delay, with no hold buffer. The netlist contains 32 dfxtp_1 registers, one dlxtn_1 latch and the and2_1 that gate the clock of the write data, 12 clkbuf_2 in the clock trees and 61 other gates, on a die of 48.7 um by 48.7 um. The 27 tap cells and 163 fill cells of the layout are left out of the netlist.
+The same run gave 0 routing violations, 0 antenna nets and 0 errors in the kit's KLayout deck. It took 76.6 s of CPU (70.7 s for the flow, 5.9 s for the DRC) and 65.8 s of wall time on two threads, and a second run of the same settings gave the same figures. The worst pins keep 0.62 ns of slew slack and 0.02 pF of capacitance slack at the slow corner, and the most loaded buffer drives exactly the 10 pins of the fanout limit. The netlist contains 118 cells: 32 dfxtp_1 registers, the dlclkp_1 clock gate, 11 clkbuf_2 in the clock trees, 10 buffers from the fanout repair (nine buf_1 and one buf_6, mostly on the reset nets) and 64 other gates, in 1,191 um2 of cells on a die of 2,449 um2. The 27 tap cells and 177 fill cells of the layout are left out of the netlist. Without the fanout limit the fanout check could not run, and with it the repair first buffered POR_N (31 loads), RST_N (19) and one internal net (13) with the kit's delay cells, three of them in a row on POR_N, so those cells are excluded from repair (``doc/notes/sequencer_fanout_delay_cells.md``).

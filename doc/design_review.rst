@@ -142,3 +142,28 @@ The plan of the macro was reviewed before any circuit was drawn, by working conc
      - low
      - Setup and hold are measured at ss_cold and ff_hot, and the larger of the two corners is kept for each pin. Hold is 0.399 ns at ss_cold against 0.188 ns at ff_hot.
      - the setup and hold table of the design notes, from ``make setup-hold``
+   * - E1
+     - A reset held the slot counter and sent the row pointer back to row 0, so no row was refreshed while RST_N was low, and after a one-edge reset at cycle 478 a row went 480 cycles (9.6 us) without a refresh. ``sequencer_bench`` restarted every row's timer at a reset but still expected the data written before it, so it could not see this.
+     - high
+     - POR_N, a power-on reset, gives the slot counter, the pointer, READY and the outputs their first state. RST_N is a warm reset that clears only the user side (no request taken, write data to 0), while the counter and pointer run on and READY follows the counter at every edge. ``sequencer_bench`` starts every row's timer at the power-on reset only, ends 15 warm resets on the 15 slot phases, holds one for 110 cycles, puts a request on the pins in the cycle after each release, checks READY at reset edges too, and reads back after each warm reset the row written last before it (``doc/notes/sequencer_warm_reset_refresh_gap.md``).
+     - ``sequencer_bench`` in CI (0 failures, 18 warm resets, longest gap 241 cycles from the power-on reset); ``tests/test_sequencer_bench.py``, where copies with the old reset, a pointer sent back by the warm reset, READY set in reset or a request taken in reset each fail
+   * - E2
+     - The write data's clock gate was a loose latch and an AND gate, whose glitch safety rested on two separate leaves of the clock tree, and no gating check was shown.
+     - medium
+     - The RTL instantiates the kit's integrated clock gate ``sky130_fd_sc_hd__dlclkp_1``, simulated from the kit's functional Verilog in Icarus and d_cosim. The flow reports the setup and hold slack of the paths that end at its GATE pin at the slow and fast corners and stops where it finds no gate or no path. The user's input budget follows from those paths: 16.5 ns after the mean clock arrival, a setup time of 3.5 ns, stated in the README.
+     - rows ``sequencer_gate_setup`` (0.542 ns, slow) and ``sequencer_gate_hold`` (0.567 ns, fast) of ``sequencer_flow``; ``tests/test_flow_report.py``
+   * - E3
+     - The reset test passed a sequencer whose write data registers had no reset: the clock gate's enable was unknown at the first edge, and Icarus took the unknown gated clock as a rising edge and loaded 0.
+     - medium
+     - ``sequencer_reset`` counts an unknown enable at any kit clock gate at any rising edge in ``unknown_outputs``, with every output bit. It starts from every input unknown with the power-on reset alone and puts a warm reset with unknown requests in the middle of traffic. The slip of leaving the reset term out of the gate's enable is the planted fault ``write_data_reset_left_out``, and the pointer fault is remade against the new RTL (``doc/notes/sequencer_reset_unknown_enable.md``).
+     - ``sequencer_reset`` and the fault ``write_data_reset_left_out`` in CI (128 unknown output bits in the patched copy); ``tests/test_sequencer_bench.py``, where an enable unknown only at the power-on edge fails on the enable check alone
+   * - E4
+     - The routed layout of the sequencer had no DRC, and its antenna, slew, capacitance and fanout checks were not shown.
+     - low
+     - The flow runs the kit's KLayout deck (front end, back end and grid, one thread) on the final GDS and ``check_antennas`` on the final database, and counts slew, capacitance and fanout violations at both corners against a fanout limit of 10 set in the constraints. ``sequencer_flow`` prints each and fails where a report is missing or garbled (``doc/notes/flow_klayout_report_path.md``, ``doc/notes/sequencer_fanout_delay_cells.md``).
+     - rows ``sequencer_drc``, ``sequencer_antenna``, ``sequencer_slew``, ``sequencer_capacitance`` and ``sequencer_fanout`` of ``sequencer_flow``, each 0; ``tests/test_flow_report.py``
+   * - E5
+     - The checkerboard's d_cosim moves the sequencer's outputs 5 ns after the edge, so it cannot show the hold of the sequencer's outputs at the core that S2 named as covered by it.
+     - low
+     - S2's coverage is corrected. The core's setup and hold are measured at all five corners, and the constraints take the worst of the five for every output to the core (setup -0.141 ns at ff_hot, hold 0.399 ns at ss_cold). The workload, whose routed gates drive the core directly, is recorded at ss_cold and ff_hot outside CI.
+     - the five-corner setup and hold table and the workload records of the design notes (``make setup-hold``, ``make workload-records``); ``sequencer_setup`` and ``sequencer_hold`` of the flow

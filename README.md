@@ -2,17 +2,17 @@
 
 Hosgain is a 256-bit gain-cell eDRAM macro of 16 rows by 16 columns on SKY130, the sample buffer of a wearable biosignal chip. It reads or writes one 16-bit word in every 20 ns cycle at 50 MHz and delivers a read word within 6 ns of the rising clock edge, from 1.62 V to 1.98 V and -40 C to 85 C. The clock and the sense reference VREF come from the chip. The cell is a three-transistor gain cell with a 3 um by 3 um MIM storage capacitor, in which a long standard-threshold write device keeps leakage off the storage node and a wide, long low-threshold read device gives read current from a stored 1 that has lost a threshold.
 
-This cut of the design is the analog core on transistors, as hand-written SPICE, with one column drawn by a gdstk script: its cell, precharge, sense amplifier and write driver are extracted from their layouts and simulated so in every bench. A real-number SystemVerilog model of the macro (`model/`) takes every parameter from simulations of single blocks at the corner of its run, and gives the macro's read access and retention in Icarus. The refresh sequencer (`rtl/refresh_sequencer.sv`) is SystemVerilog on sky130_fd_sc_hd in front of the core. It takes one clock edge in fifteen to refresh the row under a 4-bit pointer, so every row is read and written back every 4.8 us at 50 MHz, and it goes through the kit's stock OpenROAD flow in the build.
+This cut of the design is the analog core on transistors, as hand-written SPICE, with one column drawn by a gdstk script: its cell, precharge, sense amplifier and write driver are extracted from their layouts and simulated so in every bench. A real-number SystemVerilog model of the macro (`model/`) takes every parameter from simulations of single blocks at the corner of its run, and gives the macro's read access and retention in Icarus. The refresh sequencer (`rtl/refresh_sequencer.sv`) is SystemVerilog on sky130_fd_sc_hd in front of the core. It takes one clock edge in fifteen to refresh the row under a 4-bit pointer, so every row is read and written back every 4.8 us at 50 MHz. Only its power-on reset stops that schedule, so a warm reset from the user never delays a refresh. It goes through the kit's stock OpenROAD flow in the build.
 
 ## Block diagram
 
 ```
-   CLK  RST_N  REQ WE ADDR[3:0]        DIN[15:0]          READY
+   CLK  POR_N RST_N REQ WE ADDR[3:0]   DIN[15:0]          READY
     |     |         |                      |                 ^
     |   +-v---------v----------------------v-----------------+--+
     +-->| refresh_sequencer (sky130_fd_sc_hd)                   |
     |   | slot counter, one refresh edge in 15, 4-bit row       |
-    |   | pointer, registered outputs, synchronous reset        |
+    |   | pointer, registered outputs, power-on and warm resets |
     |   +---+------------------------------------+--------------+
     |       | CE WE REF A[3:0]                   | D[15:0]
     |   +---v------------------+  clkr        +--v------------------------+
@@ -95,7 +95,7 @@ The machine needs ngspice (with its XSPICE code models and the `ivlng` library o
 | run the main job, the whole-core workload at the typical corner | `make workload` |
 | pass the tests | `make test` |
 
-`make setup` installs pytest and gdstk at pinned versions, `make layout` draws the column, and `make sequencer-netlist` runs the sequencer's flow (`make flow`, about 80 CPU seconds) and converts its routed netlist for ngspice. `make workload` runs both first, since the drawn leaves are simulated from their layouts and the sequencer from its routed gates. `make test` builds the sequencer's netlist too, and runs the tests of the project's own scripts (stimulus, measurement, characterisation, the model and its runner, the setup and hold search, the sequencer's schedule, benches and flow report, the netlist converter). `make build` runs the flow and compiles the sequencer's RTL for d_cosim (`make sequencer-cosim`). `make signoff` runs the whole sign-off, and `.ci/run` runs the tests and then `signoff run` on every configuration in `signoff/`. `make crossings`, `make vref-sweep`, `make setup-hold` and `make sequencer-records` (both in `records/edram.toml`) and `make model-records` run outside CI, and their results are recorded in the documents with the command that made them.
+`make setup` installs pytest and gdstk at pinned versions, `make layout` draws the column, and `make sequencer-netlist` runs the sequencer's flow (`make flow`, about 80 CPU seconds) and converts its routed netlist for ngspice. `make workload` runs both first, since the drawn leaves are simulated from their layouts and the sequencer from its routed gates. `make test` builds the sequencer's netlist too, and runs the tests of the project's own scripts (stimulus, measurement, characterisation, the model and its runner, the setup and hold search, the sequencer's schedule, benches and flow report, the netlist converter). `make build` runs the flow and compiles the sequencer's RTL for d_cosim (`make sequencer-cosim`). `make signoff` runs the whole sign-off, and `.ci/run` runs the tests and then `signoff run` on every configuration in `signoff/`. `make crossings`, `make vref-sweep`, `make setup-hold` and `make sequencer-records` (both in `records/edram.toml`), `make workload-records` and `make model-records` run outside CI, and their results are recorded in the documents with the command that made them.
 
 ## Sign-off
 
@@ -117,7 +117,7 @@ The machine needs ngspice (with its XSPICE code models and the `ivlng` library o
 | `edram_core` | `netlist/edram_core.spice` | the macro |
 | `edram_pair` | `netlist/edram_pair.spice` | the macro cut to two columns, for the retention and refresh benches |
 | `edram_model` | `model/edram_model.sv` | real-number model of the macro, its parameters written by `model/edram_params.py` from `model/characterisation.py` |
-| `refresh_sequencer` | `rtl/refresh_sequencer.sv` | slot counter, row pointer, registered outputs to the macro, write data on a gated clock; routed by `flow/run.sh` |
+| `refresh_sequencer` | `rtl/refresh_sequencer.sv` | slot counter, row pointer, registered outputs to the macro, write data behind the kit's clock gate; routed by `flow/run.sh` |
 
 ## Pins
 
@@ -133,21 +133,26 @@ The machine needs ngspice (with its XSPICE code models and the `ivlng` library o
 | VREF | in | sense reference, VDD - 0.3 V |
 | VDD, VSS | supply | 1.62 V to 1.98 V |
 
-CE, WE, REF, A and D are captured at the rising edge of CLK by registers whose clock runs four inverters behind CLK. A read runs while CLK is high and a write, or the write-back of a refresh, while CLK is low. The inputs of every bench change 5 ns after a rising edge and stay still for 15 ns. On the whole transistor core every input has a setup time of -0.141 ns and a hold time of 0.399 ns against CLK, the larger of ss_cold and ff_hot (`make setup-hold`, table in `doc/design_notes.rst`).
+CE, WE, REF, A and D are captured at the rising edge of CLK by registers whose clock runs four inverters behind CLK. A read runs while CLK is high and a write, or the write-back of a refresh, while CLK is low. The inputs of every bench change 5 ns after a rising edge and stay still for 15 ns. On the whole transistor core every input has a setup time of -0.141 ns and a hold time of 0.399 ns against CLK, the largest of the five corners (`make setup-hold`, table in `doc/design_notes.rst`).
 
 ## Refresh sequencer
 
 | pin | direction | function |
 |---|---|---|
 | CLK | in | the macro's clock |
-| RST_N | in | synchronous reset, active low |
+| POR_N | in | power-on reset, synchronous, active low: starts the refresh schedule |
+| RST_N | in | warm reset, synchronous, active low: clears the user side only |
 | REQ | in | a request in this cycle |
 | WE | in | 1 writes DIN, 0 reads into Q |
 | ADDR[3:0] | in | row address |
 | DIN[15:0] | in | write data |
 | READY | out | a request in this cycle is taken at the coming edge |
 
-The slot counter makes one edge in fifteen a refresh slot. At that edge the sequencer loads the macro's inputs with CE and REF set and A from its row pointer, and steps the pointer. READY is low in the cycle that ends on a refresh slot, and the user keeps its request on its pins until the next edge, which takes it. A request is taken at an edge where RST_N, READY and REQ are high, and reaches the macro one edge later, since every output to the macro comes from a register. One edge with RST_N low clears every output and sets READY. A reset sends the row pointer back to row 0, so the rows that were ahead of it wait longer than 4.8 us for their next refresh: up to 4.82 us (240 cycles and one slot) from the reset edge, on top of the time since their last refresh before it.
+Every input (POR_N, RST_N, REQ, WE, ADDR and DIN) has a setup time of 3.5 ns before the rising edge of CLK at the sequencer's registers and must hold 0.2 ns after it. The setup time is set by the paths into the enable of the write data's clock gate, RST_N the worst of them, at the slow corner of the flow (`doc/design_notes.rst`, Flow). At the slow corner's clock latency of 1.17 ns that is about 2.3 ns before CLK rises at the pin. READY is valid 10 ns after the rising edge.
+
+The slot counter makes one edge in fifteen a refresh slot. At that edge the sequencer loads the macro's inputs with CE and REF set and A from its row pointer, and steps the pointer. READY is low in the cycle that ends on a refresh slot, and the user keeps its request on its pins until the next edge, which takes it. A request is taken at an edge where POR_N, RST_N, READY and REQ are high, and reaches the macro one edge later, since every output to the macro comes from a register.
+
+One edge with POR_N low sets the slot counter and the row pointer to 0, sets READY and clears every output; the macro's contents are undefined after it, and the first refresh slot is the 15th edge after it. An edge with RST_N low takes no request and loads 0 into the write data, and nothing else: the slot counter and the pointer keep counting and READY keeps falling before each refresh slot, so the refresh goes on through a warm reset of any length, and the user's data survive it. Every row is refreshed every 240 cycles (4.8 us), and within 241 cycles of the power-on reset.
 
 The benches run the sequencer in three views:
 
@@ -166,9 +171,9 @@ The benches run the sequencer in three views:
 |---|---|---|
 | `checkerboard` | the sequencer's RTL through d_cosim and the whole core, checkerboard then its inverse in all rows, writes and reads alternating, refreshes from the sequencer | `bits_correct`, `margin_mv` |
 | `workload` | the sequencer's routed gates and the whole core on one supply, seeded random words, a refresh in every 15 cycles from the sequencer | `bits_correct`, `idd_ua`, `q_hold_errors`, `margin_mv` |
-| `sequencer_bench` | the sequencer's RTL around the real-number model, characterised at tt, seeded random traffic with two resets | `failures`, `reads_checked`, `longest_refresh_gap_us` |
-| `sequencer_reset` | the sequencer's RTL alone from unknown inputs, one reset edge, then traffic | `unknown_outputs` |
-| `sequencer_flow` | the reports of the sequencer's flow in the build | `route_violations`, `setup_slack_ns`, `hold_slack_ns` |
+| `sequencer_bench` | the sequencer's RTL around the real-number model, characterised at tt, a power-on reset, then seeded random traffic with 18 warm resets ending on every slot phase | `failures`, `reads_checked`, `release_phases_covered`, `longest_refresh_gap_us` |
+| `sequencer_reset` | the sequencer's RTL alone from unknown inputs, a power-on reset edge, traffic, a warm reset with unknown requests, traffic | `unknown_outputs` (unknown output bits and clock gate enables) |
+| `sequencer_flow` | the reports of the sequencer's flow in the build | `route_violations`, `setup_slack_ns`, `hold_slack_ns`, `gate_setup_slack_ns`, `gate_hold_slack_ns`, `drc_errors`, `antenna_violations`, `slew_violations`, `capacitance_violations`, `fanout_violations` |
 | `read_access` | whole core, a row of 1s and a row of 0s that differ in every address bit, read in turn, then the row of 1s rewritten with 0s and read at once | `access_ns`, `rbl_margin_mv`, `wbl_move_mv`, `stored1_v`, `share_mv` |
 | `retention`, `retention_40us` | two columns, eight rows of 1s and 0s held with the write bitlines opposite and the clock stopped | `bit_errors`, `margin_mv` |
 | `refresh` | two columns, four rows starting at decayed levels in mixed data, refreshed and read back | `refresh_errors`, `restore_mv`, `margin_mv` |
@@ -180,7 +185,7 @@ The benches run the sequencer in three views:
 | `wbl_drive` | write driver alone into 25 fF, a write of 1, d toggling with the latch closed, a write of 0 | `settle_ns`, `hold_mv` |
 | `column_far` | the drawn column alone, a 1 and a 0 written and read in row 15 | `bit_errors`, `margin_mv` |
 
-Every bench drives its inputs through 500 ohm with 0.2 ns edges, CLK through 200 ohm and VREF through 1 kOhm, and loads every Q with 10 fF and a minimum inverter. In the checkerboard and the workload those inputs are the sequencer's user side (RST_N low for the first edge, then requests held through each cycle with READY low), and the macro's CE, WE, REF, A and D come from the sequencer: in the workload straight from its gates, in the checkerboard from d_cosim through the same 500 ohm and 0.2 ns edges, 5 ns after each rising edge. The macro sees a request one edge after the user, so both benches run two cycles longer than their operations. The stimulus of the memory benches is written by `benches/stimulus.py` into `benches/stim/` (generated files, committed beside their generator) and the figures are computed from the saved waveforms by `benches/memory_post.py`, and those of the block benches by `benches/leaf_post.py`.
+Every bench drives its inputs through 500 ohm with 0.2 ns edges, CLK through 200 ohm and VREF through 1 kOhm, and loads every Q with 10 fF and a minimum inverter. In the checkerboard and the workload those inputs are the sequencer's user side (POR_N and RST_N low for the first edge, then requests held through each cycle with READY low), and the macro's CE, WE, REF, A and D come from the sequencer: in the workload straight from its gates, in the checkerboard from d_cosim through the same 500 ohm and 0.2 ns edges, 5 ns after each rising edge. The macro sees a request one edge after the user, so both benches run two cycles longer than their operations. The stimulus of the memory benches is written by `benches/stimulus.py` into `benches/stim/` (generated files, committed beside their generator) and the figures are computed from the saved waveforms by `benches/memory_post.py`, and those of the block benches by `benches/leaf_post.py`.
 
 ## CPU time
 
