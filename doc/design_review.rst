@@ -140,7 +140,7 @@ The plan of the macro was reviewed before any circuit was drawn, by working conc
    * - M6
      - The hold time was to be taken at ff_hot only, but the clock's insertion delay inside the macro is longest at ss_cold.
      - low
-     - Setup and hold are measured at ss_cold and ff_hot, and the larger of the two corners is kept for each pin. Hold is 0.399 ns at ss_cold against 0.188 ns at ff_hot.
+     - Setup and hold are measured at ss_cold and ff_hot, and the larger of the two corners is kept for each pin. Hold is 0.399 ns at ss_cold against 0.188 ns at ff_hot. E5 extends the record to all five corners, which leave both figures unchanged.
      - the setup and hold table of the design notes, from ``make setup-hold``
    * - E1
      - A reset held the slot counter and sent the row pointer back to row 0, so no row was refreshed while RST_N was low, and after a one-edge reset at cycle 478 a row went 480 cycles (9.6 us) without a refresh. ``sequencer_bench`` restarted every row's timer at a reset but still expected the data written before it, so it could not see this.

@@ -34,7 +34,7 @@ This cut of the design is the analog core on transistors, as hand-written SPICE,
 
 ## Results
 
-The figures below come from the PDK's models with junction areas on every device, and those of the model from the real-number model with parameters simulated from the blocks in the same run. The four leaves of the column (`edram_cell`, `rbl_precharge`, `sense_amp`, `write_driver`) are simulated from their extracted layouts (Magic, capacitance only), and the row decoder, wordline drivers, control and registers from their schematics with estimated wire loads. In the workload the sequencer runs as its routed gate netlist on the kit's cells, each extracted from the kit's layout, with the routed nets' capacitance from the flow, and in the checkerboard as its RTL through d_cosim. The sign-off tool prints such rows as "met on the schematic", because some blocks are still schematics. The table is the `spec` table of the whole `signoff run signoff/edram.toml` in the last `.ci/run` on a clean clone of commit fe9f105 on 2026-12-25, which exited 0 with SIGNOFF PASS for `edram`, `leaves` and `column` and an empty `signoff/pending`. Against the CI run of 643f907 before the sequencer, the supply current rose from 208.79 to 269.14 uA with the sequencer's gates on the same supply, and every other transistor figure stayed the same. "Where" is the corner (and Monte Carlo sample) of the worst figure. "Least" and "Greatest" span every corner and sample run for the row. The rows of the sequencer's reset and flow are judged once, under the name of the typical corner: the reset test has no corner, and the flow's slack rows take the worse of its slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty, the setup at slow and the hold at fast.
+The figures below come from the PDK's models with junction areas on every device, and those of the model from the real-number model with parameters simulated from the blocks in the same run. The four leaves of the column (`edram_cell`, `rbl_precharge`, `sense_amp`, `write_driver`) are simulated from their extracted layouts (Magic, capacitance only), and the row decoder, wordline drivers, control and registers from their schematics with estimated wire loads. In the workload the sequencer runs as its routed gate netlist on the kit's cells, each extracted from the kit's layout, with the routed nets' capacitance from the flow, and in the checkerboard as its RTL through d_cosim. The sign-off tool prints such rows as "met on the schematic", because some blocks are still schematics. The table is the `spec` table of the whole `signoff run signoff/edram.toml` in the last `.ci/run` on a clean clone of commit d834b24 on 2026-12-25, which exited 0 with SIGNOFF PASS for `edram`, `leaves` and `column` and an empty `signoff/pending`. Against the CI run of fe9f105, the sequencer gained its power-on and warm resets, the kit's clock gate on the write data and a fanout repair, and the supply current went from 269.14 to 265.87 uA. The flow's setup slack fell from 1.088 to 0.542 ns because the user's input budget grew from 8 to 16.5 ns, and every other transistor and model figure stayed the same. "Where" is the corner (and Monte Carlo sample) of the worst figure. "Least" and "Greatest" span every corner and sample run for the row. The rows of the sequencer's reset and flow are judged once, under the name of the typical corner: the reset test has no corner, the flow's slack and limit rows take the worse of its slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty, and the DRC and antenna rows read the one routed layout.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -45,20 +45,27 @@ The figures below come from the PDK's models with junction areas on every device
 | input offset of the sense amplifier, untrimmed, extracted latch once drawn | at most 15 | 9.9257 | mV | sf_hot, sigma of 30 samples | 7.3257 | 9.9257 | met, latch extracted |
 | both states read correctly after a 10 us hold with the write bitline at the opposite value and the wordlines idle | at most 0 | 0 | bits | ff_hot sample 1 | 0 | 0 | met, column leaves extracted |
 | as retention, after a 40 us hold | at most 0 | 0 | bits | ff_hot sample 1 | 0 | 0 | met, column leaves extracted (stretch) |
-| average supply current over the workload run, refresh running | at most 300 | 269.14 | uA | tt | 269.14 | 269.14 | met, column leaves and sequencer cells extracted |
+| average supply current over the workload run, refresh running | at most 300 | 265.87 | uA | tt | 265.87 | 265.87 | met, column leaves and sequencer cells extracted |
 | read access of the real-number model against the transistors | at most 15 | 3.6611 | % | tt | 3.6611 | 3.6611 | met, model from extracted leaves and schematic control |
 | self-checking bench of the refresh sequencer around the macro model | at most 0 | 0 |  | tt | 0 | 0 | met, RTL around the model characterised from extracted leaves and schematic control |
-| outputs that are unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met, RTL |
+| outputs that are unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met, RTL with the kit's clock gate model, clock gate enables counted too |
 | routing violations after detailed route | at most 0 | 0 |  | tt | 0 | 0 | met, routed netlist of the flow |
-| worst setup slack over the slow and fast corners, 5% derate | at least 0 | 1.0878 | ns | tt | 1.0878 | 1.0878 | met, routed netlist of the flow, slow and fast Liberty |
-| worst hold slack over the slow and fast corners, 5% derate | at least 0 | 0.1285 | ns | tt | 0.1285 | 0.1285 | met, routed netlist of the flow, slow and fast Liberty |
+| worst setup slack over the slow and fast corners, 5% derate | at least 0 | 0.5421 | ns | tt | 0.5421 | 0.5421 | met, routed netlist of the flow, slow and fast Liberty |
+| worst hold slack over the slow and fast corners, 5% derate | at least 0 | 0.1409 | ns | tt | 0.1409 | 0.1409 | met, routed netlist of the flow, slow and fast Liberty |
 | rows starting from decayed levels are refreshed back to written levels and read correctly before any rewrite | at most 0 | 0 | bits | tt | 0 | 0 | met, column leaves extracted |
 | Q at the end of each refresh cycle still holds the last user read | at most 0 | 0 | bits | tt | 0 | 0 | met, column leaves extracted |
 | a written 1 on the storage node after the write window, at least the gate voltage the read device is sized for | at least 0.72 | 0.75508 | V | fs_cold | 0.75508 | 1.2276 | met, column leaves extracted |
 | read access of the real-number model, the specification's limit on read access | at most 6 | 3.1299 | ns | tt | 2.4272 | 3.1299 | met, model from extracted leaves and schematic control |
 | time from a write until the first bit of the model reads wrong, every write bitline held opposite to its column's data | at least 1000 | 2726.4 | us | sf_hot | 2726.4 | 4390.9 | met, model from extracted leaves and schematic control |
+| worst setup slack from GATE to CLK of the write data's clock gate over the slow and fast corners, 5% derate | at least 0 | 0.5421 | ns | tt | 0.5421 | 0.5421 | met, routed netlist of the flow, slow and fast Liberty |
+| worst hold slack from GATE to CLK of the write data's clock gate over the slow and fast corners, 5% derate | at least 0 | 0.5667 | ns | tt | 0.5667 | 0.5667 | met, routed netlist of the flow, slow and fast Liberty |
+| front-end, back-end and grid errors of the routed block's GDS in the kit's KLayout deck | at most 0 | 0 | errors | tt | 0 | 0 | met, routed layout of the flow |
+| nets of the routed block that break the kit's antenna rules (check_antennas on the final database) | at most 0 | 0 | nets | tt | 0 | 0 | met, routed layout of the flow |
+| pins over their Liberty slew limit at the worse of the slow and fast corners | at most 0 | 0 | pins | tt | 0 | 0 | met, routed netlist of the flow |
+| pins over their Liberty capacitance limit at the worse of the slow and fast corners | at most 0 | 0 | pins | tt | 0 | 0 | met, routed netlist of the flow |
+| pins that drive more than the fanout limit of 10 set in flow/constraint.sdc, at the worse of the slow and fast corners | at most 0 | 0 | pins | tt | 0 | 0 | met, routed netlist of the flow |
 
-The model bench runs at tt, ff_hot and sf_hot. Its read access is 3.130 ns at tt against 3.249 ns from read_access on the transistor core in the same bench, and its retention at 1.98 V and 85 C is 4.39 ms with the kit's ff models and 2.73 ms with its sf models, against the 1 ms that the datasheet will state. At tt no bit failed within the last checkpoint of 102 ms. The parameters at each corner, the retention from -40 C to 85 C (`make model-records`) and the planted fault that the row `model_access` catches are in `doc/design_notes.rst`.
+The model bench runs at tt, ff_hot and sf_hot. Its read access is 3.130 ns at tt against 3.249 ns from read_access on the transistor core in the same bench, and its retention at 1.98 V and 85 C is 4.39 ms with the kit's ff models and 2.73 ms with its sf models, against the 1 ms that the datasheet will state. At tt no bit failed within the last checkpoint of 102 ms. The parameters at each corner, the retention from -40 C to 85 C (`make model-records`) and the planted fault that the row `model_access` catches are in `doc/design_notes.rst`. The rows from the clock gate's slack down are the project's own, not the specification's. The workload with the routed sequencer is also recorded at ss_cold (512 bits, 228.37 uA) and ff_hot (512 bits, 352.94 uA, where the specification sets no current limit) outside CI (`make workload-records`, in `doc/design_notes.rst`).
 
 The drawn blocks are judged alone in `signoff/leaves.toml` and `signoff/column.toml` (same CI run), each on its own extracted netlist at the five corners:
 
@@ -148,11 +155,11 @@ CE, WE, REF, A and D are captured at the rising edge of CLK by registers whose c
 | DIN[15:0] | in | write data |
 | READY | out | a request in this cycle is taken at the coming edge |
 
-Every input (POR_N, RST_N, REQ, WE, ADDR and DIN) has a setup time of 3.5 ns before the rising edge of CLK at the sequencer's registers and must hold 0.2 ns after it. The setup time is set by the paths into the enable of the write data's clock gate, RST_N the worst of them, at the slow corner of the flow (`doc/design_notes.rst`, Flow). At the slow corner's clock latency of 1.17 ns that is about 2.3 ns before CLK rises at the pin. READY is valid 10 ns after the rising edge.
+Every input (POR_N, RST_N, REQ, WE, ADDR and DIN) has a setup time of 3.5 ns before the rising edge of CLK at the sequencer's registers and must hold 0.2 ns after it. The setup time is set by the paths into the enable of the write data's clock gate, RST_N the worst of them, at the slow corner of the flow (`doc/design_notes.rst`, Flow). At the slow corner's clock latency of 1.17 ns that is about 2.3 ns before CLK rises at the pin. READY settles within 10 ns of the rising edge.
 
 The slot counter makes one edge in fifteen a refresh slot. At that edge the sequencer loads the macro's inputs with CE and REF set and A from its row pointer, and steps the pointer. READY is low in the cycle that ends on a refresh slot, and the user keeps its request on its pins until the next edge, which takes it. A request is taken at an edge where POR_N, RST_N, READY and REQ are high, and reaches the macro one edge later, since every output to the macro comes from a register.
 
-One edge with POR_N low sets the slot counter and the row pointer to 0, sets READY and clears every output; the macro's contents are undefined after it, and the first refresh slot is the 15th edge after it. An edge with RST_N low takes no request and loads 0 into the write data, and nothing else: the slot counter and the pointer keep counting and READY keeps falling before each refresh slot, so the refresh goes on through a warm reset of any length, and the user's data survive it. Every row is refreshed every 240 cycles (4.8 us), and within 241 cycles of the power-on reset.
+One edge with POR_N low sets the slot counter and the row pointer to 0, sets READY and clears every output. The macro's contents are undefined after it, and the first refresh slot is the 15th edge after it. An edge with RST_N low takes no request and loads 0 into the write data, and nothing else: the slot counter and the pointer keep counting and READY keeps falling before each refresh slot, so the refresh goes on through a warm reset of any length, and the user's data survive it. Every row is refreshed every 240 cycles (4.8 us), and within 241 cycles of the power-on reset.
 
 The benches run the sequencer in three views:
 
@@ -189,27 +196,27 @@ Every bench drives its inputs through 500 ohm with 0.2 ns edges, CLK through 200
 
 ## CPU time
 
-Every deck records the CPU seconds of its own ngspice process with `benches/cpu_time.py` (`cpu_seconds.txt` in its run folder), the model and sequencer benches record those of their ngspice and Icarus children, and `python3 benches/cpu_table.py build/signoff/edram` sums them after a sign-off run. The table below was summed from the last CI run above (commit fe9f105), in which `signoff` ran its decks in parallel on the machine's eight cores. The whole `.ci/run` took 41.1 minutes of wall time and 265.9 CPU minutes (15,677 s user and 279 s system, from `/usr/bin/time` around `.ci/run`). That is over the 200 CPU minutes that CI may take on two cores, and the host is the reason: the decks that did not change took 1.86 times as long as in the run of 643f907 (142.5 against 76.8 CPU minutes), so that run's decks would take about 290 CPU minutes here. The column "before" is that run of 643f907 (157.4 CPU minutes in all). In that run `sequencer_flow` did not yet record its own CPU (it reads two report files). The CI run of the next commit, faf670b, in which it does and which changed nothing else but the documents, exited 0 with SIGNOFF PASS for all three configurations and the same spec table, in 40.6 minutes of wall time and 261.3 CPU minutes (15,424 s user and 252 s system). Its `cpu_table.py` sum is 240.3 CPU minutes for `edram`, with `sequencer_flow` at 0.0, the workload at 28.3, the checkerboard at 81.3, and the unchanged decks at 128.9 against 76.5 in the run of 643f907.
+Every deck records the CPU seconds of its own ngspice process with `benches/cpu_time.py` (`cpu_seconds.txt` in its run folder), the model and sequencer benches record those of their ngspice and Icarus children, and `python3 benches/cpu_table.py build/signoff/edram` sums them after a sign-off run. The table below was summed from the last CI run above (commit d834b24), in which `signoff` ran its decks in parallel on the machine's eight cores. The whole `.ci/run` took 32.0 minutes of wall time and 191.6 CPU minutes (11,262 s user and 232 s system, from `/usr/bin/time` around `.ci/run`), within the 200 CPU minutes that CI may take on two cores. The column "before" is the CI run of fe9f105 (265.9 CPU minutes for the whole `.ci/run`), in which `sequencer_flow` did not yet record its own CPU. The host of this run was faster: the decks that did not change took 91.1 CPU minutes against 142.1 (read_access, refresh, retention, retention_40us, sa_offset and the model), 0.64 times as long. The CPU time of the same deck also moves by about a fifth with the machine's load, so a figure near the budget should be read with that spread.
 
 | bench | runs | CPU minutes | before |
 |---|---|---|---|
-| checkerboard | 5 | 76.4 | 57.2 |
-| model | 3 | 6.5 | 4.4 |
-| read_access | 5 | 13.5 | 12.0 |
-| refresh | 5 | 4.4 | 2.0 |
-| retention | 60 | 65.7 | 29.2 |
-| retention_40us | 30 | 31.9 | 14.5 |
-| sa_offset | 150 | 20.1 | 14.4 |
-| sequencer_bench | 1 | 1.9 | new |
-| sequencer_flow | 1 | not recorded | new |
-| sequencer_reset | 1 | 0.0 | new |
-| workload | 1 | 23.8 | 12.2 |
-| block benches of `leaves` and `column` | 25 | 0.4 | 0.3 |
-| total | 287 | 244.5 | 146.3 |
+| checkerboard | 5 | 60.5 | 76.4 |
+| model | 3 | 5.2 | 6.5 |
+| read_access | 5 | 10.9 | 13.5 |
+| refresh | 5 | 2.8 | 4.4 |
+| retention | 60 | 36.2 | 65.7 |
+| retention_40us | 30 | 20.4 | 31.9 |
+| sa_offset | 150 | 15.6 | 20.1 |
+| sequencer_bench | 1 | 1.5 | 1.9 |
+| sequencer_flow | 1 | 0.0 | not recorded |
+| sequencer_reset | 1 | 0.0 | 0.0 |
+| workload | 1 | 19.4 | 23.8 |
+| block benches of `leaves` and `column` | 25 | 0.3 | 0.4 |
+| total | 287 | 172.8 | 244.5 |
 
-The planted faults reran their benches for 1.8 minutes (`pointer_skips_row_15`, new), 4.1 minutes (`refresh_writes_data`, 1.9 before) and 6.9 minutes (`sense_delay_stage_long`, 4.7 before). The flow in the build took 1.4 CPU minutes (85.8 s, `build/flow/time.txt`). The rest is the tests, DRC, LVS and extraction, and Icarus in the model and sequencer benches (about 13 s at tt for `sequencer_bench`).
+The planted faults reran their benches for 1.6 minutes (`pointer_skips_row_15`, 1.8 before), 2.7 minutes (`refresh_writes_data`, 4.1 before), 7.5 minutes (`sense_delay_stage_long`, 6.9 before) and under a second (`write_data_reset_left_out`, new). The flow in the build took 1.8 CPU minutes (107.9 s, of which 9.4 s for the KLayout DRC, `build/flow/time.txt`). The rest is the tests, DRC, LVS and extraction, and Icarus in the model and sequencer benches (about 14 s at tt for `sequencer_bench`).
 
-The sequencer's share was measured on one host as well, with the decks of 643f907 and of fe9f105 at tt run side by side, so that both saw the same load. The workload took 859 s before and 1,366 s with the sequencer's gates (8.4 CPU minutes more), and the checkerboard 817 s before and 913 s with the sequencer through d_cosim (1.6 CPU minutes more a corner, about 8 for the five). With the sequencer's bench (1.9), its fault (1.8) and the flow (1.4), that is about 21.5 CPU minutes on this host, or about 11.6 at the speed of the host of 643f907. The CPU time of the same deck moves by about a fifth with the machine's load, so a figure near the budget should be read with that spread.
+The sequencer's share in this run is the workload's gates, the checkerboard's d_cosim, the sequencer's three benches, its two faults and the flow. Its new benches and checks cost little CPU: the reset test with the clock gate check and its fault take under a second, the bench's longer traffic adds under a second of Icarus, and the DRC of the routed block 9.4 s.
 
 ## Documents
 

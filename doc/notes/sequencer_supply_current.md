@@ -10,3 +10,5 @@ Fix, in three steps, each run alone the same way from 100 to 800 ns:
 - a tree of clkbuf_2: 40.3 uA (13.2 uA of clock tree, 19.5 uA of registers, 7.6 uA of other gates).
 
 With the extracted kit cells in the workload at tt, the second netlist drew 270.13 uA and the committed third 269.14 uA in all, each with 512 bits correct (`signoff sim signoff/edram.toml workload --corner tt`).
+
+The latch and AND gate were later replaced by the kit's integrated clock gate, whose enable need only settle before the rising edge, so the user inputs' budget was set again from the paths into its GATE pin (16.5 ns). With that netlist the workload at tt drew 265.87 uA.
