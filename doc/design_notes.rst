@@ -95,7 +95,7 @@ The write driver selects the data register or, in a refresh, the sensed bit DSA.
 Drawn column
 ------------
 
-One column is drawn by ``layout/column.py`` (gdstk) and assembled from its four leaves: the write driver at the bottom, the sense amplifier above it, 16 cells, a vss strap, and the precharge at the top. Every block is 4.6 um wide, and met2 tracks for vss, wbl, rbl, dsa and vdd run through the blocks by abutment. WWL and RWL are met1 rows across each cell, and the cells' met4 sheet over their capacitors comes down to the vss track in the strap. The cell is 4.6 um by 4.75 um, set by Magic's 1.34 um from met3 to a foreign capacitor (``doc/notes/cell_pitch_met3_to_capm.md``). Each leaf and the column pass DRC in both decks and LVS in ``signoff run signoff/leaves.toml`` and ``signoff run signoff/column.toml``, and every bench of ``signoff/edram.toml`` simulates the four extracted leaves.
+One column is drawn by ``layout/column.py`` (gdstk) and assembled from its four leaves: the write driver at the bottom, the sense amplifier above it, 16 cells, a vss strap, and the precharge at the top. Every block is 4.6 um wide, and met2 tracks for vss, wbl, rbl, dsa and vdd run through the blocks by abutment. WWL and RWL are met1 rows across each cell, and the cells' met4 sheet over their capacitors comes down to the vss track in the strap. The cell is 4.6 um by 4.75 um, set by Magic's 1.34 um from met3 to a foreign capacitor (``doc/notes/cell_pitch_met3_to_capm.md``). Each leaf and the column pass DRC in both decks (the kit's KLayout deck ``sky130A_mr.drc`` and Magic's full rules) and LVS in ``signoff run signoff/leaves.toml`` and ``signoff run signoff/column.toml``, and every bench of ``signoff/edram.toml`` simulates the four extracted leaves. ``sky130A_mr.drc`` checks npc around a poly licon only inside areaid:core, so the bench ``poly_licon_npc`` of ``signoff/edram.toml`` runs the kit's rule licon.15 (npc encloses a poly licon by 0.1 um) alone on each drawn leaf and the column. The npc over the write driver's lower gate pads ends 0.1 um past the licon of the outermost pad, at 4.525 um (``doc/notes/write_driver_npc_enclosure.md``).
 
 The input pair of the sense amplifier is a common-centroid row B A A B (A on inp, B on inn) with a dummy poly on field at each end, tied to the rail beside it; no dummy diffusion loads either drain. fn takes the two end strips, whose extra junction offsets fp's longer met2 run beside the vss and wbl tracks (extracted wiring 3.75 fF on fp and 3.67 fF on fn). inp reaches the inner gates from above and inn the outer gates from below, each over 0.3 um of met2 on the read bitline's x. The latch pairs are mirror-symmetric about the block's centre line. On the extracted latch, sa_offset gives a mean of 24.5 to 38.5 mV and a sigma of 7.3 to 9.9 mV over 30 samples at each of the five corners, in the sign-off run of the last clean-clone CI run (the README names it). Before the latch's WBL track became a port held at the idle write driver's level, the same bench gave 23 to 36 mV and 7.2 to 9.9 mV (``signoff sim signoff/edram.toml sa_offset --corner ...``, one corner at a time); the schematic gives 35 mV of mean at tt under the same loading. The mean is the one-sided kickback onto inp, which the macro's 10 kOhm read path carries too. The first drawing, with dummies tied to fp, had about 110 mV (``doc/notes/sense_amp_layout_offset.md``).
 

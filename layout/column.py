@@ -1093,7 +1093,9 @@ def draw_write_driver(lib):
     box(cell, "psdm", 0.19, pmos_a - 0.125, strips[7][1] + 0.125, pmos_a + 0.545)
     box(cell, "psdm", ptap_x - 0.275, nmos_b - 0.125, ptap_x + 0.275, nmos_b + 0.545)
     box(cell, "nwell", 0.0, pmos_a - 0.18, width, pmos_b + 0.18)
-    box(cell, "npc", 0.2, pad_a_low - 0.185, 4.45, pad_a_high + 0.185)
+    # npc encloses every poly licon by 0.1 (licon.15): the half licon 0.085 plus 0.1 past the
+    # outermost pad, the wenb pad at pad_right, and 0.275 from the npc of a column abutted on the right
+    box(cell, "npc", 0.2, pad_a_low - 0.185, pad_right + 0.185, pad_a_high + 0.185)
     box(cell, "npc", 0.2, pad_b_low - 0.185, 3.2, pad_b_high + 0.185)
 
     # ports

@@ -77,7 +77,7 @@ The drawn blocks are judged alone in `signoff/leaves.toml` and `signoff/column.t
 | `write_driver` | write enable to the write bitline at 90% of its swing | at most 1 ns | 0.794 ns | ss_cold | met, extracted |
 | `edram_column` | a 1 and a 0 written and read back in the cell farthest from the sense amplifier | at most 0 bits | 0 | all corners | met, extracted |
 
-Every leaf and the column pass DRC in the kit's KLayout deck and in Magic's full rules, and LVS. The sense amplifier's input pair is drawn B A A B with poly-only dummies at its ends, so that neither drain carries extra junction (`doc/notes/sense_amp_layout_offset.md`). Its extracted latch has a mean offset of 24.5 to 38.5 mV at the five corners, the one-sided kickback of the macro's loading (35 mV for the schematic at tt), and a sigma of 7.3 to 9.9 mV over 30 samples. A VREF sweep (`make vref-sweep`, in `doc/design_notes.rst`) still reads every bit with 7.0 mV of margin at ff_hot and 21.1 mV at ss_cold, the last points of the sweep.
+Every leaf and the column pass DRC in the kit's KLayout deck `sky130A_mr.drc` and in Magic's full rules, and LVS. That deck checks npc around a licon on poly only inside areaid:core, so the bench `poly_licon_npc` runs the kit's rule licon.15 (npc encloses a poly licon by 0.1 um) alone on every drawn leaf and the column, in the row `drawn_poly_licon_npc` of `signoff/edram.toml` (`doc/notes/write_driver_npc_enclosure.md`). The sense amplifier's input pair is drawn B A A B with poly-only dummies at its ends, so that neither drain carries extra junction (`doc/notes/sense_amp_layout_offset.md`). Its extracted latch has a mean offset of 24.5 to 38.5 mV at the five corners, the one-sided kickback of the macro's loading (35 mV for the schematic at tt), and a sigma of 7.3 to 9.9 mV over 30 samples. A VREF sweep (`make vref-sweep`, in `doc/design_notes.rst`) still reads every bit with 7.0 mV of margin at ff_hot and 21.1 mV at ss_cold, the last points of the sweep.
 
 ## Layout
 
@@ -102,7 +102,7 @@ The machine needs ngspice (with its XSPICE code models and the `ivlng` library o
 | run the main job, the whole-core workload at the typical corner | `make workload` |
 | pass the tests | `make test` |
 
-`make setup` installs pytest and gdstk at pinned versions, `make layout` draws the column, and `make sequencer-netlist` runs the sequencer's flow (`make flow`, about 80 CPU seconds) and converts its routed netlist for ngspice. `make workload` runs both first, since the drawn leaves are simulated from their layouts and the sequencer from its routed gates. `make test` builds the sequencer's netlist too, and runs the tests of the project's own scripts (stimulus, measurement, characterisation, the model and its runner, the setup and hold search, the sequencer's schedule, benches and flow report, the netlist converter). `make build` runs the flow and compiles the sequencer's RTL for d_cosim (`make sequencer-cosim`). `make signoff` runs the whole sign-off, and `.ci/run` runs the tests and then `signoff run` on every configuration in `signoff/`. `make crossings`, `make vref-sweep`, `make setup-hold` and `make sequencer-records` (both in `records/edram.toml`), `make workload-records` and `make model-records` run outside CI, and their results are recorded in the documents with the command that made them.
+`make setup` installs pytest and gdstk at pinned versions, `make layout` draws the column, and `make sequencer-netlist` runs the sequencer's flow (`make flow`, about 80 CPU seconds) and converts its routed netlist for ngspice. `make workload` runs both first, since the drawn leaves are simulated from their layouts and the sequencer from its routed gates. `make test` builds the sequencer's netlist too, and runs the tests of the project's own scripts (stimulus, measurement, characterisation, the model and its runner, the setup and hold search, the sequencer's schedule, benches and flow report, the netlist converter, the licon.15 bench). `make build` runs the flow and compiles the sequencer's RTL for d_cosim (`make sequencer-cosim`). `make signoff` runs the whole sign-off, and `.ci/run` runs the tests and then `signoff run` on every configuration in `signoff/`. `make crossings`, `make vref-sweep`, `make setup-hold` and `make sequencer-records` (both in `records/edram.toml`), `make workload-records` and `make model-records` run outside CI, and their results are recorded in the documents with the command that made them.
 
 ## Sign-off
 
@@ -191,6 +191,7 @@ The benches run the sequencer in three views:
 | `sa_decide` | sense amplifier alone, bitline 100 mV under, over, then under VREF | `decide_ns`, `errors` |
 | `wbl_drive` | write driver alone into 25 fF, a write of 1, d toggling with the latch closed, a write of 0 | `settle_ns`, `hold_mv` |
 | `column_far` | the drawn column alone, a 1 and a 0 written and read in row 15 | `bit_errors`, `margin_mv` |
+| `poly_licon_npc` | the GDS of every drawn leaf and the column, the kit's rule licon.15 alone in KLayout (`benches/poly_licon_npc.drc`) | `errors`, and `BLOCK_errors` and `BLOCK_poly_licons` for each block |
 
 Every bench drives its inputs through 500 ohm with 0.2 ns edges, CLK through 200 ohm and VREF through 1 kOhm, and loads every Q with 10 fF and a minimum inverter. In the checkerboard and the workload those inputs are the sequencer's user side (POR_N and RST_N low for the first edge, then requests held through each cycle with READY low), and the macro's CE, WE, REF, A and D come from the sequencer: in the workload straight from its gates, in the checkerboard from d_cosim through the same 500 ohm and 0.2 ns edges, 5 ns after each rising edge. The macro sees a request one edge after the user, so both benches run two cycles longer than their operations. The stimulus of the memory benches is written by `benches/stimulus.py` into `benches/stim/` (generated files, committed beside their generator) and the figures are computed from the saved waveforms by `benches/memory_post.py`, and those of the block benches by `benches/leaf_post.py`.
 
