@@ -34,7 +34,7 @@ This cut of the design is the analog core on transistors, as hand-written SPICE,
 
 ## Results
 
-The figures below come from the PDK's models with junction areas on every device, and those of the model from the real-number model with parameters simulated from the blocks in the same run. The four leaves of the column (`edram_cell`, `rbl_precharge`, `sense_amp`, `write_driver`) are simulated from their extracted layouts (Magic, capacitance only), and the row decoder, wordline drivers, control and registers from their schematics with estimated wire loads. In the workload the sequencer runs as its routed gate netlist on the kit's cells, each extracted from the kit's layout, with the routed nets' capacitance from the flow, and in the checkerboard as its RTL through d_cosim. The sign-off tool prints such rows as "met on the schematic", because some blocks are still schematics. The table is the `spec` table of the whole `signoff run signoff/edram.toml` in the last `.ci/run` on a clean clone of commit d834b24 on 2026-12-25, which exited 0 with SIGNOFF PASS for `edram`, `leaves` and `column` and an empty `signoff/pending`. Against the CI run of fe9f105, the sequencer gained its power-on and warm resets, the kit's clock gate on the write data and a fanout repair, and the supply current went from 269.14 to 265.87 uA. The flow's setup slack fell from 1.088 to 0.542 ns because the user's input budget grew from 8 to 16.5 ns, and every other transistor and model figure stayed the same. "Where" is the corner (and Monte Carlo sample) of the worst figure. "Least" and "Greatest" span every corner and sample run for the row. The rows of the sequencer's reset and flow are judged once, under the name of the typical corner: the reset test has no corner, the flow's slack and limit rows take the worse of its slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty, and the DRC and antenna rows read the one routed layout.
+The figures below come from the PDK's models with junction areas on every device, and those of the model from the real-number model with parameters simulated from the blocks in the same run. The four leaves of the column (`edram_cell`, `rbl_precharge`, `sense_amp`, `write_driver`) are simulated from their extracted layouts (Magic, capacitance only), and the row decoder, wordline drivers, control and registers from their schematics with estimated wire loads. In the workload the sequencer runs as its routed gate netlist on the kit's cells, each extracted from the kit's layout, with the routed nets' capacitance from the flow, and in the checkerboard as its RTL through d_cosim. The sign-off tool prints such rows as "met on the schematic", because some blocks are still schematics. The table is the `spec` table of the whole `signoff run signoff/edram.toml` in the last `.ci/run` on a clean clone of commit bce8a6d on 2026-12-26, which exited 0 with SIGNOFF PASS for `edram`, `leaves` and `column` and an empty `signoff/pending`. Against the CI run of d834b24, the npc over the write driver's lower gate pads now encloses every poly licon by 0.1 um, which leaves the extracted write driver the same netlist, and the last row (the kit's rule licon.15 on the drawn blocks) is new. Every other figure of the table is the same as in that run. "Where" is the corner (and Monte Carlo sample) of the worst figure. "Least" and "Greatest" span every corner and sample run for the row. The rows of the sequencer's reset and flow are judged once, under the name of the typical corner: the reset test has no corner, the flow's slack and limit rows take the worse of its slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty, and the DRC and antenna rows read the one routed layout. The licon.15 row reads the one drawn GDS of each leaf and of the column.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -64,6 +64,7 @@ The figures below come from the PDK's models with junction areas on every device
 | pins over their Liberty slew limit at the worse of the slow and fast corners | at most 0 | 0 | pins | tt | 0 | 0 | met, routed netlist of the flow |
 | pins over their Liberty capacitance limit at the worse of the slow and fast corners | at most 0 | 0 | pins | tt | 0 | 0 | met, routed netlist of the flow |
 | pins that drive more than the fanout limit of 10 set in flow/constraint.sdc, at the worse of the slow and fast corners | at most 0 | 0 | pins | tt | 0 | 0 | met, routed netlist of the flow |
+| licons on poly that npc encloses by less than 0.1 um in the drawn leaves and column, the kit's rule licon.15 | at most 0 | 0 | errors | tt | 0 | 0 | met, drawn GDS of the four leaves and the column |
 
 The model bench runs at tt, ff_hot and sf_hot. Its read access is 3.130 ns at tt against 3.249 ns from read_access on the transistor core in the same bench, and its retention at 1.98 V and 85 C is 4.39 ms with the kit's ff models and 2.73 ms with its sf models, against the 1 ms that the datasheet will state. At tt no bit failed within the last checkpoint of 102 ms. The parameters at each corner, the retention from -40 C to 85 C (`make model-records`) and the planted fault that the row `model_access` catches are in `doc/design_notes.rst`. The rows from the clock gate's slack down are the project's own, not the specification's. The workload with the routed sequencer is also recorded at ss_cold (512 bits, 228.37 uA) and ff_hot (512 bits, 352.94 uA, where the specification sets no current limit) outside CI (`make workload-records`, in `doc/design_notes.rst`).
 
@@ -197,27 +198,28 @@ Every bench drives its inputs through 500 ohm with 0.2 ns edges, CLK through 200
 
 ## CPU time
 
-Every deck records the CPU seconds of its own ngspice process with `benches/cpu_time.py` (`cpu_seconds.txt` in its run folder), the model and sequencer benches record those of their ngspice and Icarus children, and `python3 benches/cpu_table.py build/signoff/edram` sums them after a sign-off run. The table below was summed from the last CI run above (commit d834b24), in which `signoff` ran its decks in parallel on the machine's eight cores. The whole `.ci/run` took 32.0 minutes of wall time and 191.6 CPU minutes (11,262 s user and 232 s system, from `/usr/bin/time` around `.ci/run`), within the 200 CPU minutes that CI may take on two cores. The column "before" is the CI run of fe9f105 (265.9 CPU minutes for the whole `.ci/run`), in which `sequencer_flow` did not yet record its own CPU. The host of this run was faster: the decks that did not change took 91.1 CPU minutes against 142.1 (read_access, refresh, retention, retention_40us, sa_offset and the model), 0.64 times as long. The CPU time of the same deck also moves by about a fifth with the machine's load, so a figure near the budget should be read with that spread.
+Every deck records the CPU seconds of its own ngspice process with `benches/cpu_time.py` (`cpu_seconds.txt` in its run folder), the model and sequencer benches record those of their ngspice and Icarus children, `poly_licon_npc` those of its KLayout runs, and `python3 benches/cpu_table.py build/signoff/edram` sums them after a sign-off run. The table below was summed from the last CI run above (commit bce8a6d), in which `signoff` ran its decks in parallel on the machine's eight cores. The whole `.ci/run` took 59.4 minutes of wall time and 358.4 CPU minutes (21,218 s user and 285 s system, from `/usr/bin/time` around `.ci/run`). That is over the 200 CPU minutes that CI may take on two cores, and it is not met on this host. The column "before" is the CI run of d834b24 (191.6 CPU minutes for the whole `.ci/run`), on another host. The decks did not change between the two runs, and on this run's host the unchanged decks took 192.5 CPU minutes against 91.1 (read_access, refresh, retention, retention_40us, sa_offset and the model), 2.1 times as long, the checkerboard 1.65 times and the workload 1.69 times. The workload's one run took 32.7 CPU minutes, so its bench sets a run limit of 60 minutes in place of the sign-off's default of 30. The CPU time of the same deck also moves by about a fifth with the machine's load, so a figure near the budget should be read with that spread.
 
 | bench | runs | CPU minutes | before |
 |---|---|---|---|
-| checkerboard | 5 | 60.5 | 76.4 |
-| model | 3 | 5.2 | 6.5 |
-| read_access | 5 | 10.9 | 13.5 |
-| refresh | 5 | 2.8 | 4.4 |
-| retention | 60 | 36.2 | 65.7 |
-| retention_40us | 30 | 20.4 | 31.9 |
-| sa_offset | 150 | 15.6 | 20.1 |
-| sequencer_bench | 1 | 1.5 | 1.9 |
-| sequencer_flow | 1 | 0.0 | not recorded |
+| checkerboard | 5 | 99.8 | 60.5 |
+| model | 3 | 8.0 | 5.2 |
+| poly_licon_npc | 1 | 0.3 | not run |
+| read_access | 5 | 18.2 | 10.9 |
+| refresh | 5 | 6.0 | 2.8 |
+| retention | 60 | 85.1 | 36.2 |
+| retention_40us | 30 | 39.7 | 20.4 |
+| sa_offset | 150 | 35.5 | 15.6 |
+| sequencer_bench | 1 | 2.7 | 1.5 |
+| sequencer_flow | 1 | 0.0 | 0.0 |
 | sequencer_reset | 1 | 0.0 | 0.0 |
-| workload | 1 | 19.4 | 23.8 |
-| block benches of `leaves` and `column` | 25 | 0.3 | 0.4 |
-| total | 287 | 172.8 | 244.5 |
+| workload | 1 | 32.7 | 19.4 |
+| block benches of `leaves` and `column` | 25 | 0.6 | 0.3 |
+| total | 288 | 328.6 | 172.8 |
 
-The planted faults reran their benches for 1.6 minutes (`pointer_skips_row_15`, 1.8 before), 2.7 minutes (`refresh_writes_data`, 4.1 before), 7.5 minutes (`sense_delay_stage_long`, 6.9 before) and under a second (`write_data_reset_left_out`, new). The flow in the build took 1.8 CPU minutes (107.9 s, of which 9.4 s for the KLayout DRC, `build/flow/time.txt`). The rest is the tests, DRC, LVS and extraction, and Icarus in the model and sequencer benches (about 14 s at tt for `sequencer_bench`).
+The planted faults reran their benches for 2.8 minutes (`pointer_skips_row_15`, 1.6 before), 5.0 minutes (`refresh_writes_data`, 2.7 before), 9.8 minutes (`sense_delay_stage_long`, 7.5 before), under a second (`write_data_reset_left_out`) and 0.3 minutes of KLayout (`write_driver_npc_short`, new). The flow in the build took 2.2 CPU minutes (134.2 s, of which 9.4 s for the KLayout DRC, `build/flow/time.txt`). The rest is the tests (254 s of wall time for 502 tests), DRC, LVS and extraction, and Icarus in the model and sequencer benches.
 
-The sequencer's share in this run is the workload's gates, the checkerboard's d_cosim, the sequencer's three benches, its two faults and the flow. Its new benches and checks cost little CPU: the reset test with the clock gate check and its fault take under a second, the bench's longer traffic adds under a second of Icarus, and the DRC of the routed block 9.4 s.
+The sequencer's share in this run is the workload's gates, the checkerboard's d_cosim, the sequencer's three benches, its two faults and the flow. The licon.15 bench and its fault add 0.6 CPU minutes of KLayout, about 3.5 s for each GDS that they read.
 
 ## Documents
 
