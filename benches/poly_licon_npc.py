@@ -12,9 +12,10 @@ import os
 import shutil
 import sys
 from pathlib import Path
-from xml.etree import ElementTree
 
 sys.path.insert(0, str(Path(__file__).parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "flow"))
+import flow_report  # noqa: E402
 import measure  # noqa: E402
 
 RULES = Path(__file__).with_name("poly_licon_npc.drc")
@@ -22,8 +23,7 @@ ERROR_RULES = ("licon.15", "licon.15_uncovered")
 CHECKED = "poly_licon"
 
 
-class ReportError(Exception):
-    pass
+ReportError = flow_report.ReportError
 
 
 def count(text, where):
@@ -41,25 +41,9 @@ def read_report(path, cell):
     path = Path(path)
     if not path.is_file():
         raise ReportError(f"{path}: no report database")
-    try:
-        root = ElementTree.fromstring(path.read_text(errors="replace"))
-    except ElementTree.ParseError as error:
-        raise ReportError(f"{path}: {error}") from None
-    if root.tag != "report-database":
-        raise ReportError(f"{path}: not a KLayout report database")
-    if RULES.name not in (root.findtext("generator") or ""):
-        raise ReportError(f"{path}: not written by {RULES.name}")
-    if (root.findtext("top-cell") or "").strip() != cell:
-        raise ReportError(f"{path}: top cell is not {cell}")
-    categories = {(name.text or "").strip() for name in root.iterfind("categories/category/name")}
-    for rule in ERROR_RULES + (CHECKED,):
-        if rule not in categories:
-            raise ReportError(f"{path}: no rule {rule}, so the script did not run whole")
-    items = root.find("items")
-    if items is None:
-        raise ReportError(f"{path}: no items, so no count of errors")
+    categories, items = flow_report.report_items(path, RULES.name, cell, ERROR_RULES + (CHECKED,))
     errors, checked, places = 0, 0, []
-    for number, item in enumerate(items.iterfind("item"), 1):
+    for number, item in enumerate(items, 1):
         rule = (item.findtext("category") or "").strip().strip("'")
         if rule not in categories:
             raise ReportError(f"{path}: item {number} is of an unknown rule '{rule}'")

@@ -116,27 +116,35 @@ def antenna_violations(work):
     return logged_count(work / "corners.log", ANTENNA_LINE, "ANT-0002", "antenna net violations", value, path)
 
 
-def drc_errors(path):
-    """Markers in the kit's deck's report database, each counted as often as its multiplicity."""
+def report_items(path, script, top, rules, writer=None):
+    """The rules and the items of a KLayout report database that script (named writer in
+    messages) wrote for top cell top, with every rule of rules among its categories."""
+    writer = writer or script
     try:
         root = ElementTree.fromstring(read_text(path))
     except ElementTree.ParseError as error:
         raise ReportError(f"{path}: {error}") from None
     if root.tag != "report-database":
         raise ReportError(f"{path}: not a KLayout report database")
-    if DRC_DECK not in (root.findtext("generator") or ""):
-        raise ReportError(f"{path}: not written by the kit's deck {DRC_DECK}")
-    if (root.findtext("top-cell") or "").strip() != DRC_TOP:
-        raise ReportError(f"{path}: top cell is not {DRC_TOP}")
-    rules = {(name.text or "").strip() for name in root.iterfind("categories/category/name")}
-    for rule in DRC_RULES:
-        if rule not in rules:
-            raise ReportError(f"{path}: no rule {rule}, so the deck did not run all its groups")
+    if script not in (root.findtext("generator") or ""):
+        raise ReportError(f"{path}: not written by {writer}")
+    if (root.findtext("top-cell") or "").strip() != top:
+        raise ReportError(f"{path}: top cell is not {top}")
+    found = {(name.text or "").strip() for name in root.iterfind("categories/category/name")}
+    for rule in rules:
+        if rule not in found:
+            raise ReportError(f"{path}: no rule {rule}, so {writer} did not run all its rules")
     items = root.find("items")
     if items is None:
         raise ReportError(f"{path}: no items, so no count of errors")
+    return found, list(items.iterfind("item"))
+
+
+def drc_errors(path):
+    """Markers in the kit's deck's report database, each counted as often as its multiplicity."""
+    _, items = report_items(path, DRC_DECK, DRC_TOP, DRC_RULES, f"the kit's deck {DRC_DECK}")
     errors = 0
-    for item in items.iterfind("item"):
+    for item in items:
         multiplicity = item.findtext("multiplicity")
         errors += 1 if multiplicity is None else count(multiplicity.strip(), f"{path}: multiplicity")
     return errors
