@@ -34,7 +34,7 @@ This cut of the design is the analog core on transistors, as hand-written SPICE,
 
 ## Results
 
-The figures below come from the PDK's models with junction areas on every device, and those of the model from the real-number model with parameters simulated from the blocks in the same run. The four leaves of the column (`edram_cell`, `rbl_precharge`, `sense_amp`, `write_driver`) are simulated from their extracted layouts (Magic, capacitance only), and the row decoder, wordline drivers, control and registers from their schematics with estimated wire loads. In the workload the sequencer runs as its routed gate netlist on the kit's cells, each extracted from the kit's layout, with the routed nets' capacitance from the flow, and in the checkerboard as its RTL through d_cosim. The sign-off tool prints such rows as "met on the schematic", because some blocks are still schematics. The table is the `spec` table of the whole `signoff run signoff/edram.toml` in the last `.ci/run` on a clean clone of commit bce8a6d on 2026-12-26, which exited 0 with SIGNOFF PASS for `edram`, `leaves` and `column` and an empty `signoff/pending`. Against the CI run of d834b24, the npc over the write driver's lower gate pads now encloses every poly licon by 0.1 um, which leaves the extracted write driver the same netlist, and the last row (the kit's rule licon.15 on the drawn blocks) is new. Every other figure of the table is the same as in that run. "Where" is the corner (and Monte Carlo sample) of the worst figure. "Least" and "Greatest" span every corner and sample run for the row. The rows of the sequencer's reset and flow are judged once, under the name of the typical corner: the reset test has no corner, the flow's slack and limit rows take the worse of its slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty, and the DRC and antenna rows read the one routed layout. The licon.15 row reads the one drawn GDS of each leaf and of the column.
+The figures below come from the PDK's models with junction areas on every device, and those of the model from the real-number model with parameters simulated from the blocks in the same run. The four leaves of the column (`edram_cell`, `rbl_precharge`, `sense_amp`, `write_driver`) are simulated from their extracted layouts (Magic, capacitance only), and the row decoder, wordline drivers, control and registers from their schematics with estimated wire loads. In the workload the sequencer runs as its routed gate netlist on the kit's cells, each extracted from the kit's layout, with the routed nets' capacitance from the flow, and in the checkerboard as its RTL through d_cosim. The sign-off tool prints such rows as "met on the schematic", because some blocks are still schematics. The table is the `spec` table of the whole `signoff run signoff/edram.toml` in the last `.ci/run` on a clean clone of commit 9d3253a on 2026-12-26, which exited 0 with SIGNOFF PASS for `edram`, `leaves` and `column` and an empty `signoff/pending`. Against the CI run of d834b24, the npc over the write driver's lower gate pads now encloses every poly licon by 0.1 um, which leaves the extracted write driver the same netlist, and the last row (the kit's rule licon.15 on the drawn blocks) is new. Every other figure of the table is the same as in that run. "Where" is the corner (and Monte Carlo sample) of the worst figure. "Least" and "Greatest" span every corner and sample run for the row. The rows of the sequencer's reset and flow are judged once, under the name of the typical corner: the reset test has no corner, the flow's slack and limit rows take the worse of its slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty, and the DRC and antenna rows read the one routed layout. The licon.15 row reads the one drawn GDS of each leaf and of the column.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -198,26 +198,26 @@ Every bench drives its inputs through 500 ohm with 0.2 ns edges, CLK through 200
 
 ## CPU time
 
-Every deck records the CPU seconds of its own ngspice process with `benches/cpu_time.py` (`cpu_seconds.txt` in its run folder), the model and sequencer benches record those of their ngspice and Icarus children, `poly_licon_npc` those of its KLayout runs, and `python3 benches/cpu_table.py build/signoff/edram` sums them after a sign-off run. The table below was summed from the last CI run above (commit bce8a6d), in which `signoff` ran its decks in parallel on the machine's eight cores. The whole `.ci/run` took 59.4 minutes of wall time and 358.4 CPU minutes (21,218 s user and 285 s system, from `/usr/bin/time` around `.ci/run`). That is over the 200 CPU minutes that CI may take on two cores, and it is not met on this host. The column "before" is the CI run of d834b24 (191.6 CPU minutes for the whole `.ci/run`), on another host. The decks did not change between the two runs, and on this run's host the unchanged decks took 192.5 CPU minutes against 91.1 (read_access, refresh, retention, retention_40us, sa_offset and the model), 2.1 times as long, the checkerboard 1.65 times and the workload 1.69 times. The workload's one run took 32.7 CPU minutes, so its bench sets a run limit of 60 minutes in place of the sign-off's default of 30. The CPU time of the same deck also moves by about a fifth with the machine's load, so a figure near the budget should be read with that spread.
+Every deck records the CPU seconds of its own ngspice process with `benches/cpu_time.py` (`cpu_seconds.txt` in its run folder), the model and sequencer benches record those of their ngspice and Icarus children, `poly_licon_npc` those of its KLayout runs, and `python3 benches/cpu_table.py build/signoff/edram` sums them after a sign-off run. The table below was summed from the last CI run above (commit 9d3253a), in which `signoff` ran its decks in parallel on the machine's eight cores. The whole `.ci/run` took 53.4 minutes of wall time and 318.4 CPU minutes (18,850 s user and 253 s system, from `/usr/bin/time` around `.ci/run`). That is over the 200 CPU minutes that CI may take on two cores, and it is not met on this host. The column "before" is the CI run of d834b24 (191.6 CPU minutes for the whole `.ci/run`), on another host. The decks did not change between the two runs, and on this run's host the unchanged decks took 164.0 CPU minutes against 91.1 (read_access, refresh, retention, retention_40us, sa_offset and the model), 1.8 times as long, the checkerboard 1.57 times and the workload 1.52 times. The workload's one run took 29.5 CPU minutes here and 32.7 in the CI run of bce8a6d on the same host, so its bench sets a run limit of 60 minutes in place of the sign-off's default of 30. The CPU time of the same deck also moves by about a fifth with the machine's load, so a figure near the budget should be read with that spread.
 
 | bench | runs | CPU minutes | before |
 |---|---|---|---|
-| checkerboard | 5 | 99.8 | 60.5 |
-| model | 3 | 8.0 | 5.2 |
+| checkerboard | 5 | 94.7 | 60.5 |
+| model | 3 | 7.3 | 5.2 |
 | poly_licon_npc | 1 | 0.3 | not run |
-| read_access | 5 | 18.2 | 10.9 |
-| refresh | 5 | 6.0 | 2.8 |
-| retention | 60 | 85.1 | 36.2 |
-| retention_40us | 30 | 39.7 | 20.4 |
-| sa_offset | 150 | 35.5 | 15.6 |
-| sequencer_bench | 1 | 2.7 | 1.5 |
+| read_access | 5 | 17.6 | 10.9 |
+| refresh | 5 | 5.1 | 2.8 |
+| retention | 60 | 71.3 | 36.2 |
+| retention_40us | 30 | 32.7 | 20.4 |
+| sa_offset | 150 | 30.0 | 15.6 |
+| sequencer_bench | 1 | 2.6 | 1.5 |
 | sequencer_flow | 1 | 0.0 | 0.0 |
 | sequencer_reset | 1 | 0.0 | 0.0 |
-| workload | 1 | 32.7 | 19.4 |
+| workload | 1 | 29.5 | 19.4 |
 | block benches of `leaves` and `column` | 25 | 0.6 | 0.3 |
-| total | 288 | 328.6 | 172.8 |
+| total | 288 | 291.7 | 172.8 |
 
-The planted faults reran their benches for 2.8 minutes (`pointer_skips_row_15`, 1.6 before), 5.0 minutes (`refresh_writes_data`, 2.7 before), 9.8 minutes (`sense_delay_stage_long`, 7.5 before), under a second (`write_data_reset_left_out`) and 0.3 minutes of KLayout (`write_driver_npc_short`, new). The flow in the build took 2.2 CPU minutes (134.2 s, of which 9.4 s for the KLayout DRC, `build/flow/time.txt`). The rest is the tests (254 s of wall time for 502 tests), DRC, LVS and extraction, and Icarus in the model and sequencer benches.
+The planted faults reran their benches for 2.1 minutes (`pointer_skips_row_15`, 1.6 before), 4.4 minutes (`refresh_writes_data`, 2.7 before), 9.7 minutes (`sense_delay_stage_long`, 7.5 before), under a second (`write_data_reset_left_out`) and 0.3 minutes of KLayout (`write_driver_npc_short`, new). The flow in the build took 2.1 CPU minutes (124.8 s, of which 9.0 s for the KLayout DRC, `build/flow/time.txt`). The rest is the tests (191 s of wall time for 502 tests), DRC, LVS and extraction, and Icarus in the model and sequencer benches.
 
 The sequencer's share in this run is the workload's gates, the checkerboard's d_cosim, the sequencer's three benches, its two faults and the flow. The licon.15 bench and its fault add 0.6 CPU minutes of KLayout, about 3.5 s for each GDS that they read.
 
